@@ -1,0 +1,144 @@
+"""Calibration and whole-circuit figures from the transient benches' waveforms."""
+
+import argparse
+
+from . import MeasureError
+from .waves import column, first_rise, read_table, rising_edges, window_mean
+
+FULL_SCALE = 10e-6
+
+# logic schedule, in clock edges after the reset release: two synchroniser edges, then the calibration count
+SYNC_EDGES = 2
+FIRST_DECISIONS = (4, 20)
+LAST_DECISIONS = (14, 30)
+RECONNECT = 31
+
+
+def pulses(time, current, threshold):
+    """(on, off) times of each pulse of the injected current above the threshold."""
+    found, start = [], None
+    for moment, value in zip(time, current):
+        if start is None and abs(value) > threshold:
+            start = moment
+        elif start is not None and abs(value) <= threshold:
+            found.append((start, moment))
+            start = None
+    if start is not None:
+        raise MeasureError("an injected pulse is still on at the end of the run")
+    return found
+
+
+def transimpedance(time, out, current, on, off):
+    """Ohms, from OUT and the WE current just before a known pulse and late in it. OUT falls as the WE current rises."""
+    before, during = (on - 6e-6, on - 1e-6), (on + 0.5 * (off - on), off - 0.5e-6)
+    step = window_mean(time, current, *during) - window_mean(time, current, *before)
+    if abs(step) < 1e-7:
+        raise MeasureError(f"the known current step at {on * 1e6:.1f} us is only {step * 1e9:.1f} nA")
+    return -(window_mean(time, out, *during) - window_mean(time, out, *before)) / step
+
+
+def reading(time, out, vref, resistance, start, stop):
+    """The current that the readout reports over a window."""
+    return (window_mean(time, vref, start, stop) - window_mean(time, out, start, stop)) / resistance
+
+
+def code(table, moment):
+    total = 0
+    for bit in range(6):
+        values = column(table, f"t{bit}")
+        time = column(table, "time")
+        level = window_mean(time, values, moment - 50e-9, moment) if moment - 50e-9 > time[0] else values[0]
+        total |= (level > 0.5 * max(values)) << bit
+    return total
+
+
+def level(table, name, moment):
+    time = column(table, "time")
+    return window_mean(time, column(table, name), moment - 20e-9, moment)
+
+
+def calibration(table):
+    """Cycles, codes, offsets before and after the start-up search, and the X node during it."""
+    time = column(table, "time")
+    release = first_rise(time, column(table, "rst"), 0.5 * max(column(table, "rst")))
+    done = first_rise(time, column(table, "done"), 0.5 * max(column(table, "done")), release)
+    edges = rising_edges(time, column(table, "clk"), 0.5 * max(column(table, "clk")), release)
+    figures = {"cycles": len([edge for edge in edges if edge <= done])}
+    if len(edges) < SYNC_EDGES + RECONNECT + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after the reset release")
+
+    out, vref, current = column(table, "out"), column(table, "vref"), column(table, "iwe")
+    resistances = {}
+    for on, off in pulses(time, column(table, "iinj"), 1e-7):
+        state = "hi" if level(table, "hi", on - 1e-6) > 0.5 * max(column(table, "hi")) else "lo"
+        if state in resistances:
+            raise MeasureError(f"two known-current pulses in the {state} state")
+        resistances[state] = resistance = transimpedance(time, out, current, on, off)
+        read = reading(time, out, vref, resistance, on - 6e-6, on - 1e-6)
+        figures[f"rt_{state}_kohm"] = resistance / 1e3
+        figures[f"residual_{state}_na"] = abs(read - window_mean(time, current, on - 6e-6, on - 1e-6)) * 1e9
+        figures[f"code_{state}"] = code(table, on - 3e-6)
+    if set(resistances) != {"hi", "lo"}:
+        raise MeasureError(f"known-current pulses found in {sorted(resistances) or 'no'} state, not in both")
+
+    x_error, x_swing = 0.0, 0.0
+    for first, last in zip(FIRST_DECISIONS, LAST_DECISIONS):
+        decision = edges[SYNC_EDGES + first] - 20e-9
+        state = "hi" if level(table, "hi", decision) > 0.5 * max(column(table, "hi")) else "lo"
+        figures[f"before_{state}_na"] = (level(table, "vref", decision) - level(table, "out", decision)) / resistances[state] * 1e9
+        target = level(table, "vweh" if state == "hi" else "vwel", decision)
+        x_error = max(x_error, abs(level(table, "x", decision) - target))
+        start, stop = edges[SYNC_EDGES + last - 1], edges[SYNC_EDGES + last]
+        inside = [value for moment, value in zip(time, column(table, "x")) if start <= moment <= stop]
+        x_swing = max(x_swing, max(inside) - min(inside))
+    reconnect = edges[SYNC_EDGES + RECONNECT] - 20e-9
+    state = "vweh" if level(table, "hi", reconnect) > 0.5 * max(column(table, "hi")) else "vwel"
+    x_error = max(x_error, abs(level(table, "x", reconnect) - level(table, state, reconnect)))
+    figures["x_error_mv"] = x_error * 1e3
+    figures["x_swing_mv"] = x_swing * 1e3
+
+    for name in ("re", "ce"):
+        inside = [value for moment, value in zip(time, column(table, name)) if release <= moment <= done]
+        figures[f"{name}_min_v"], figures[f"{name}_max_v"] = min(inside), max(inside)
+    return figures
+
+
+def system(table):
+    """Error of the readout against the current the commanded bias drives, both states, in % of full scale."""
+    time, out, vref = column(table, "time"), column(table, "out"), column(table, "vref")
+    known = pulses(time, column(table, "iinj"), 1e-7)
+    if len(known) != 1:
+        raise MeasureError(f"{len(known)} known-current pulses, where the bench gives one in the high state")
+    on, off = known[0]
+    resistance = transimpedance(time, out, column(table, "iwe"), on, off)
+    selected = column(table, "wesel")
+    figures = {"rt_kohm": resistance / 1e3}
+    errors, drifts = [], []
+    for state, end in (("hi", on), ("lo", time[-1])):
+        windows = [(end - 200e-6, end - 110e-6), (end - 100e-6, end - 10e-6)]
+        high = window_mean(time, selected, *windows[1]) > 0.5 * max(selected)
+        if high != (state == "hi"):
+            raise MeasureError(f"WE_SEL does not select the {state} state in its reading window")
+        first, second = (reading(time, out, vref, resistance, *window) for window in windows)
+        expected = window_mean(time, column(table, "iexp"), *windows[1])
+        figures[f"read_{state}_ua"] = second * 1e6
+        figures[f"expected_{state}_ua"] = expected * 1e6
+        errors.append(abs(second - expected) / FULL_SCALE * 100)
+        drifts.append(abs(second - first) / FULL_SCALE * 100)
+    figures["err_pct_fs"] = max(errors)
+    figures["drift_pct_fs"] = max(drifts)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="calibration or whole-circuit figures from a transient table")
+    parser.add_argument("kind", choices=["calibration", "system"])
+    parser.add_argument("table")
+    args = parser.parse_args(argv)
+    figures = (calibration if args.kind == "calibration" else system)(read_table(args.table))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

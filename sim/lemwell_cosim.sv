@@ -1,0 +1,27 @@
+`timescale 1ns / 1ps
+
+// d_cosim takes one input vector and one output vector, most significant bit first
+module lemwell_cosim (
+    input  logic [3:0]  pins_in,
+    output logic [10:0] pins_out
+);
+
+    logic       we_hi, we_on, ce_on, re_on, cal_done;
+    logic [5:0] trim;
+
+    lemwell_logic core (
+        .clk     (pins_in[3]),
+        .rst_n   (pins_in[2]),
+        .we_sel  (pins_in[1]),
+        .comp    (pins_in[0]),
+        .we_hi   (we_hi),
+        .we_on   (we_on),
+        .ce_on   (ce_on),
+        .re_on   (re_on),
+        .trim    (trim),
+        .cal_done(cal_done)
+    );
+
+    assign pins_out = {cal_done, re_on, ce_on, we_on, we_hi, trim};
+
+endmodule
