@@ -1,10 +1,12 @@
 CELLS := bias ctrl_amp cell_switch level_up conveyor tia trim_dac comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/logic/lemwell_cosim.vvp
+PYTHON ?= python3
 
-.PHONY: all netlists clean
+.PHONY: all netlists logic test main signoff clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 
@@ -12,6 +14,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
 	@test -s $@
+
+logic: $(COSIM)
+
+$(COSIM): sim/lemwell_cosim.sv rtl/lemwell_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# whole-circuit transient at typical, with its readings and a plot of start-up and readout
+main: all
+	signoff sim signoff/lemwell.toml system --corner tt -j 1 --out build/main
+	$(PYTHON) scripts/plot_system.py build/main doc/system_tt.png
+
+signoff: all
+	signoff run signoff/lemwell.toml
 
 clean:
 	rm -rf build

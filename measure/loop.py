@@ -2,6 +2,7 @@
 
 import argparse
 import math
+from pathlib import Path
 
 from . import MeasureError
 from .waves import column, read_table
@@ -52,9 +53,10 @@ def main(argv=None):
         cases[path] = phase_margin(column(table, "frequency"), column(table, "tr"), column(table, "ti"))
     name, (margin, crossover) = worst(cases)
     for path, (each, where) in cases.items():
-        print(f"* {path}: {each:.2f} deg at {where:.4g} Hz")
+        print(f"{Path(path).name}: {each:.2f} deg at {where:.4g} Hz")
     print(f"pm_deg = {margin:.3f}")
     print(f"crossover_hz = {crossover:.5g}")
+    print(f"worst case: {Path(name).name}")
     print(f"cases = {len(cases)}")
 
 

@@ -42,14 +42,42 @@ def reading(time, out, vref, resistance, start, stop):
     return (window_mean(time, vref, start, stop) - window_mean(time, out, start, stop)) / resistance
 
 
+def logic_threshold(table):
+    """Half of VDDD, taken from the reset pin once it is released."""
+    return 0.5 * max(column(table, "rst"))
+
+
 def code(table, moment):
+    threshold = logic_threshold(table)
     total = 0
     for bit in range(6):
-        values = column(table, f"t{bit}")
-        time = column(table, "time")
-        level = window_mean(time, values, moment - 50e-9, moment) if moment - 50e-9 > time[0] else values[0]
-        total |= (level > 0.5 * max(values)) << bit
+        total |= (level(table, f"t{bit}", moment) > threshold) << bit
     return total
+
+
+def state_at(table, moment):
+    return "hi" if level(table, "hi", moment) > logic_threshold(table) else "lo"
+
+
+def search_edges(table):
+    """Reset release, CAL_DONE, and the clock edges after the release."""
+    time, threshold = column(table, "time"), logic_threshold(table)
+    release = first_rise(time, column(table, "rst"), threshold)
+    done = first_rise(time, column(table, "done"), threshold, release)
+    edges = rising_edges(time, column(table, "clk"), threshold, release)
+    if len(edges) < SYNC_EDGES + RECONNECT + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after the reset release")
+    return release, done, edges
+
+
+def search_codes(table):
+    """[(state, code)] of the first and the second search, read just before the edge that follows each last decision."""
+    _, _, edges = search_edges(table)
+    found = []
+    for last in LAST_DECISIONS:
+        moment = edges[SYNC_EDGES + last + 1] - 20e-9
+        found.append((state_at(table, moment), code(table, moment)))
+    return found
 
 
 def level(table, name, moment):
@@ -60,17 +88,13 @@ def level(table, name, moment):
 def calibration(table):
     """Cycles, codes, offsets before and after the start-up search, and the X node during it."""
     time = column(table, "time")
-    release = first_rise(time, column(table, "rst"), 0.5 * max(column(table, "rst")))
-    done = first_rise(time, column(table, "done"), 0.5 * max(column(table, "done")), release)
-    edges = rising_edges(time, column(table, "clk"), 0.5 * max(column(table, "clk")), release)
+    release, done, edges = search_edges(table)
     figures = {"cycles": len([edge for edge in edges if edge <= done])}
-    if len(edges) < SYNC_EDGES + RECONNECT + 1:
-        raise MeasureError(f"only {len(edges)} clock edges after the reset release")
 
     out, vref, current = column(table, "out"), column(table, "vref"), column(table, "iwe")
     resistances = {}
     for on, off in pulses(time, column(table, "iinj"), 1e-7):
-        state = "hi" if level(table, "hi", on - 1e-6) > 0.5 * max(column(table, "hi")) else "lo"
+        state = state_at(table, on - 1e-6)
         if state in resistances:
             raise MeasureError(f"two known-current pulses in the {state} state")
         resistances[state] = resistance = transimpedance(time, out, current, on, off)
@@ -84,7 +108,7 @@ def calibration(table):
     x_error, x_swing = 0.0, 0.0
     for first, last in zip(FIRST_DECISIONS, LAST_DECISIONS):
         decision = edges[SYNC_EDGES + first] - 20e-9
-        state = "hi" if level(table, "hi", decision) > 0.5 * max(column(table, "hi")) else "lo"
+        state = state_at(table, decision)
         figures[f"before_{state}_na"] = (level(table, "vref", decision) - level(table, "out", decision)) / resistances[state] * 1e9
         target = level(table, "vweh" if state == "hi" else "vwel", decision)
         x_error = max(x_error, abs(level(table, "x", decision) - target))
@@ -92,7 +116,7 @@ def calibration(table):
         inside = [value for moment, value in zip(time, column(table, "x")) if start <= moment <= stop]
         x_swing = max(x_swing, max(inside) - min(inside))
     reconnect = edges[SYNC_EDGES + RECONNECT] - 20e-9
-    state = "vweh" if level(table, "hi", reconnect) > 0.5 * max(column(table, "hi")) else "vwel"
+    state = "vweh" if state_at(table, reconnect) == "hi" else "vwel"
     x_error = max(x_error, abs(level(table, "x", reconnect) - level(table, state, reconnect)))
     figures["x_error_mv"] = x_error * 1e3
     figures["x_swing_mv"] = x_swing * 1e3
@@ -130,12 +154,43 @@ def system(table):
     return figures
 
 
+def precharge(tables):
+    """Code shift against the first (uncharged) run, and how far RE and CE stay inside the rails, over every run."""
+    if len(tables) < 2:
+        raise MeasureError("the precharge figures need the uncharged run and at least one charged run")
+    reference = dict(search_codes(tables[0]))
+    if len(reference) != 2:
+        raise MeasureError("the uncharged run did not search both states")
+    figures = {f"code_{state}": value for state, value in reference.items()}
+    shift, margin = 0, float("inf")
+    for number, table in enumerate(tables[1:], start=2):
+        for state, value in search_codes(table):
+            figures[f"code_{state}_run{number}"] = value
+            shift = max(shift, abs(value - reference[state]))
+    for table in tables:
+        time = column(table, "time")
+        release, _, _ = search_edges(table)
+        supply = min(value for moment, value in zip(time, column(table, "vdda")) if moment >= release)
+        for name in ("re", "ce"):
+            inside = [value for moment, value in zip(time, column(table, name)) if moment >= release]
+            margin = min(margin, min(inside), supply - max(inside))
+    figures["code_shift_lsb"] = shift
+    figures["rail_margin_v"] = margin
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="calibration or whole-circuit figures from a transient table")
-    parser.add_argument("kind", choices=["calibration", "system"])
-    parser.add_argument("table")
+    parser.add_argument("kind", choices=["calibration", "system", "precharge"])
+    parser.add_argument("tables", nargs="+", help="one table, or for precharge the uncharged run first")
     args = parser.parse_args(argv)
-    figures = (calibration if args.kind == "calibration" else system)(read_table(args.table))
+    tables = [read_table(path) for path in args.tables]
+    if args.kind == "precharge":
+        figures = precharge(tables)
+    elif len(tables) != 1:
+        raise MeasureError(f"{args.kind} takes one table")
+    else:
+        figures = (calibration if args.kind == "calibration" else system)(tables[0])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
