@@ -1,7 +1,7 @@
 bias window, WE high
 
 .include include/core_fixture.sp
-.param state=1 vcmd=1.2
+.param state=1 vcmd=0.55
 
 Vbreak_ca ca_gate ca_sense 0
 Vbreak_x x_gate x_drive 0
@@ -14,18 +14,18 @@ set wr_singlescale
 alter iset dc = 10u
 save we re weh_source wel_source cmd_source vwe_meter#branch
 
-* command from E = +1.5 V outward, in 10 mV steps, at both WE currents
-dc Vcmd 1.2 0.1 -0.01
+* command from E = +2.15 V outward, in 10 mV steps, at both WE currents
+dc Vcmd 0.55 0.25 -0.01
 let ecmd = v(weh_source) - v(cmd_source)
-let e = v(we) - v(re)
+let bias = v(we) - v(re)
 let iwe = i(vwe_meter)
-wrdata plus.txt ecmd e iwe
+wrdata plus.txt ecmd bias iwe
 alter iset dc = -10u
-dc Vcmd 1.2 0.1 -0.01
+dc Vcmd 0.55 0.25 -0.01
 let ecmd = v(weh_source) - v(cmd_source)
-let e = v(we) - v(re)
+let bias = v(we) - v(re)
 let iwe = i(vwe_meter)
-wrdata minus.txt ecmd e iwe
+wrdata minus.txt ecmd bias iwe
 rusage time
 .endc
 

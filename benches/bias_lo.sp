@@ -1,7 +1,7 @@
 bias window, WE low
 
 .include include/core_fixture.sp
-.param state=0 vcmd=1.9
+.param state=0 vcmd=2.55
 
 Vbreak_ca ca_gate ca_sense 0
 Vbreak_x x_gate x_drive 0
@@ -14,18 +14,18 @@ set wr_singlescale
 alter iset dc = 10u
 save we re weh_source wel_source cmd_source vwe_meter#branch
 
-* command from E = -0.5 V outward, in 10 mV steps, at both WE currents
-dc Vcmd 1.9 2.9 0.01
+* command from E = -1.15 V outward, in 10 mV steps, at both WE currents
+dc Vcmd 2.55 2.85 0.01
 let ecmd = v(wel_source) - v(cmd_source)
-let e = v(we) - v(re)
+let bias = v(we) - v(re)
 let iwe = i(vwe_meter)
-wrdata plus.txt ecmd e iwe
+wrdata plus.txt ecmd bias iwe
 alter iset dc = -10u
-dc Vcmd 1.9 2.9 0.01
+dc Vcmd 2.55 2.85 0.01
 let ecmd = v(wel_source) - v(cmd_source)
-let e = v(we) - v(re)
+let bias = v(we) - v(re)
 let iwe = i(vwe_meter)
-wrdata minus.txt ecmd e iwe
+wrdata minus.txt ecmd bias iwe
 rusage time
 .endc
 

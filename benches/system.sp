@@ -37,9 +37,11 @@ tran 100n 4.13m
 let iwe = i(vwe_meter)
 let iinj = @iinj[current]
 let wesel = v(we_sel)
+let rst = v(rst_n)
+let done = v(cal_done)
 let level = v(wel_source) + (v(weh_source) - v(wel_source)) * (v(we_sel) gt 0.9)
 let iexp = (level - v(cmd_source)) / 1meg + 3u
-wrdata system.txt out vref iwe iinj iexp wesel
+wrdata system.txt out vref iwe iinj iexp wesel rst done
 let span_us = time[length(time) - 1] * 1e6
 echo "span_us = $&span_us"
 rusage time

@@ -33,14 +33,14 @@ def reach(commands, errors, tolerance=TOLERANCE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bias reach from sweeps at each WE current")
-    parser.add_argument("tables", nargs="+", help="wrdata tables with columns ecmd, e, iwe")
+    parser.add_argument("tables", nargs="+", help="wrdata tables with columns ecmd, bias, iwe")
     args = parser.parse_args(argv)
     tables = [read_table(path) for path in args.tables]
     commands = column(tables[0], "ecmd")
     for table in tables[1:]:
         if any(abs(a - b) > 1e-6 for a, b in zip(column(table, "ecmd"), commands)) or len(column(table, "ecmd")) != len(commands):
             raise MeasureError("the sweeps step different commands")
-    errors = [[e - c for e, c in zip(column(table, "e"), commands)] for table in tables]
+    errors = [[e - c for e, c in zip(column(table, "bias"), commands)] for table in tables]
     index = reach(commands, errors)
     print(f"reach_v = {commands[index]:.4f}")
     for number, table in enumerate(tables):

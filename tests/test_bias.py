@@ -56,9 +56,9 @@ def test_a_sweep_that_turns_back_fails():
 def test_the_command_line_prints_reach_and_currents(tmp_path, capsys):
     commands = sweep(1.5, 2.6, 0.01)
     plus = write(tmp_path / "plus.txt", {"v-sweep": commands, "ecmd": commands,
-                                         "e": [c + e for c, e in zip(commands, errors_until(commands, 2.31))], "iwe": [10e-6] * len(commands)})
+                                         "bias": [c + e for c, e in zip(commands, errors_until(commands, 2.31))], "iwe": [10e-6] * len(commands)})
     minus = write(tmp_path / "minus.txt", {"v-sweep": commands, "ecmd": commands,
-                                           "e": [c - e for c, e in zip(commands, errors_until(commands, 2.28))], "iwe": [-10e-6] * len(commands)})
+                                           "bias": [c - e for c, e in zip(commands, errors_until(commands, 2.28))], "iwe": [-10e-6] * len(commands)})
     main([str(plus), str(minus)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["reach_v"]) == pytest.approx(2.28)
