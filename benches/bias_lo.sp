@@ -5,7 +5,7 @@ bias window, WE low
 
 Vbreak_ca ca_gate ca_sense 0
 Vbreak_x x_gate x_drive 0
-Vbreak_tz tz_gate tz_drive 0
+Vbreak_tz tz_gate tz_sense 0
 
 .control
 set num_threads=1

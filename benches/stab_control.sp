@@ -4,7 +4,7 @@ control loop stability, broken at the ctrl_amp inverting gate
 
 Vbreak_ca ca_gate ca_sense dc 0 ac 1
 Vbreak_x x_gate x_drive 0
-Vbreak_tz tz_gate tz_drive 0
+Vbreak_tz tz_gate tz_sense 0
 
 .control
 set num_threads=1

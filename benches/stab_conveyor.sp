@@ -4,7 +4,7 @@ conveyor loop stability, broken at the pass PMOS gate
 
 Vbreak_ca ca_gate ca_sense 0
 Vbreak_x x_gate x_drive dc 0 ac 1
-Vbreak_tz tz_gate tz_drive 0
+Vbreak_tz tz_gate tz_sense 0
 
 .control
 set num_threads=1

@@ -1,16 +1,16 @@
-TIA loop stability with the conveyor output, broken at the second-stage gate
+TIA loop stability with the conveyor output, broken at the input gate
 
 .include include/core_fixture.sp
 
 Vbreak_ca ca_gate ca_sense 0
 Vbreak_x x_gate x_drive 0
-Vbreak_tz tz_gate tz_drive dc 0 ac 1
+Vbreak_tz tz_gate tz_sense dc 0 ac 1
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save tz_gate tz_drive vddd
+save tz_gate tz_sense vddd
 op
 let level = v(vddd)
 set vddd_level = $&level
@@ -25,7 +25,7 @@ foreach hi 1 0
   foreach current -10u 0 10u
     alter iset dc = $current
     ac dec 20 1 100meg
-    let loop = -v(tz_drive) / v(tz_gate)
+    let loop = -v(tz_sense) / v(tz_gate)
     let tr = real(loop)
     let ti = imag(loop)
     let k = $n + 1

@@ -8,6 +8,7 @@ module lemwell_logic (
     output logic       ce_on,
     output logic       re_on,
     output logic [5:0] trim,
+    output logic       half,
     output logic       cal_done
 );
 
@@ -63,6 +64,7 @@ module lemwell_logic (
             ce_on    <= 1'b0;
             re_on    <= 1'b0;
             trim     <= MID_CODE;
+            half     <= 1'b1;
             code_hi  <= MID_CODE;
             code_lo  <= MID_CODE;
             cal_done <= 1'b0;
@@ -91,7 +93,9 @@ module lemwell_logic (
                         else code_lo <= decide(trim, 4'd11, comp);
                     end
 
+                    // the extra half step rounds the search and leaves with it
                     if (count == 6'(CLOSE_START - 1)) begin
+                        half  <= 1'b0;
                         phase <= CLOSING;
                         count <= '0;
                     end

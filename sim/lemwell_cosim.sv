@@ -3,10 +3,10 @@
 // d_cosim takes one input vector and one output vector, most significant bit first
 module lemwell_cosim (
     input  logic [3:0]  pins_in,
-    output logic [10:0] pins_out
+    output logic [11:0] pins_out
 );
 
-    logic       we_hi, we_on, ce_on, re_on, cal_done;
+    logic       we_hi, we_on, ce_on, re_on, half, cal_done;
     logic [5:0] trim;
 
     lemwell_logic core (
@@ -19,9 +19,10 @@ module lemwell_cosim (
         .ce_on   (ce_on),
         .re_on   (re_on),
         .trim    (trim),
+        .half    (half),
         .cal_done(cal_done)
     );
 
-    assign pins_out = {cal_done, re_on, ce_on, we_on, we_hi, trim};
+    assign pins_out = {cal_done, half, re_on, ce_on, we_on, we_hi, trim};
 
 endmodule

@@ -4,9 +4,9 @@
 .subckt lemwell VDDA VDDD VSS WE RE CE VCMD VWEH VWEL VREF IBIAS OUT CLK RST_N WE_SEL CAL_DONE
 
 Xcore VDDA VDDD VSS WE RE CE VCMD VWEH VWEL VREF IBIAS OUT
-+ we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 comp
-+ ca_inn ca_inn x_gate x_gate tz_gate tz_gate lemwell_core
++ we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 half comp
++ ca_inn ca_inn x_gate x_gate tz_inn tz_inn lemwell_core
 
-Xlogic VDDD VSS CLK RST_N WE_SEL comp we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 CAL_DONE logic_cosim
+Xlogic VDDD VSS CLK RST_N WE_SEL comp we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 half CAL_DONE logic_cosim
 
 .ends

@@ -11,13 +11,12 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=vbp}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=vref}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=inn}
 C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=out}
-C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=drive}
-C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=gate}
+C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=gate}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l4 lab=inn}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l4 lab=gate}
 T {input pair, offset against gm} -60 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=M2 W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l5 lab=drive}
@@ -47,7 +46,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=M6 W=100 L=2 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l21 lab=VDDA}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l22 lab=out}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l23 lab=VDDA}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l24 lab=gate}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l24 lab=drive}
 T {second stage, load density} 1240 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 0 0 0 {name=M7 W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -30 0 1 {name=l25 lab=out}

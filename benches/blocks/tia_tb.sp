@@ -23,7 +23,7 @@ Cin inn 0 0.4p
 Cload out 0 10p
 Rload out 0 1meg
 
-Xdut vdda 0 vbn vbp vref inn out drive drive tia
+Xdut vdda 0 vbn vbp vref inn out inn tia
 
 .control
 set num_threads=1

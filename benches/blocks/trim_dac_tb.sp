@@ -29,13 +29,15 @@ Rb2 b2 t2 1k
 Rb3 b3 t3 1k
 Rb4 b4 t4 1k
 Rb5 b5 t5 1k
+Vhalf hb 0 0
+Rhalf hb half 1k
 
 * tia summing node
 Vout hold 0 1.5
 Rout hold out 1k
 Cout out 0 0.4p
 
-Xdut vdda vddd 0 vbn vbp out t0 t1 t2 t3 t4 t5 trim_dac
+Xdut vdda vddd 0 vbn vbp out t0 t1 t2 t3 t4 t5 half trim_dac
 
 .control
 set num_threads=1
@@ -84,6 +86,31 @@ echo "i0_na = $&i0_na"
 echo "i31_na = $&i31_na"
 echo "i32_na = $&i32_na"
 echo "i63_na = $&i63_na"
+
+* codes 31 and 32 with the search half step
+let level = vddd_v
+alter vhalf dc = $&level
+let ihalf = vector(2)
+let pick = 0
+while pick < 2
+  let rest = 31 + pick
+  let bit = 0
+  while bit < 6
+    let level = vddd_v * (rest % 2)
+    alter vb$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  op
+  let ihalf[pick] = -i(Vout)
+  destroy op1
+  let pick = pick + 1
+end
+alter vhalf dc = 0
+let zero_half_na = (ihalf[0] + ihalf[1]) / 2 * 1e9
+let half_step_na = (icode[32] - ihalf[1]) * 1e9
+echo "zero_half_na = $&zero_half_na"
+echo "half_step_na = $&half_step_na"
 
 * output resistance at both ends
 let side = 0

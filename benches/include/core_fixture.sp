@@ -42,6 +42,8 @@ Vt4 t4_source 0 {vddd * t4}
 Rt4 t4_source t4 1k
 Vt5 t5_source 0 {vddd * t5}
 Rt5 t5_source t5 1k
+Vhalf half_source 0 0
+Rhalf half_source half 1k
 
 * electrode pins and cell
 Cwe we 0 20p
@@ -58,5 +60,5 @@ Rout out 0 1meg
 Ccomp comp 0 5f
 
 Xcore vdda vddd 0 we re ce vcmd vweh vwel vref ibias out
-+ we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 comp
-+ ca_sense ca_gate x_drive x_gate tz_drive tz_gate lemwell_core
++ we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 half comp
++ ca_sense ca_gate x_drive x_gate tz_sense tz_gate lemwell_core

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic only, and a second reading of the plan added four cases. Each finding below names the failing case, its severity, the fix that was built or the reason for none, and the bench in this project that covers it. Figures quoted here come from the runs named in the README's results table.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The open cell floated on the WE, so moving X between levels with the double layer charged to +2.2 V or -1.2 V drove RE and CE past a rail and railed the search.
+     - serious
+     - The cell is opened with the CE switch and the WE force switch, and the X buffer senses X on its own side while open. The held bias must lie between 0 and +1.1 V at a WE_SEL change or a reset, and the host moves VCMD by VWEL - VWEH with WE_SEL.
+     - ``cal_precharge`` (rows ``cal_precharge_codes`` and ``cal_precharge_rails``), ``system`` (WE_SEL change at +0.8 V)
+   * - The res_high_po gain spread (87 to 112 kOhm) makes a function row against the nominal 100 kOhm fail by 12 % of full scale, and OUT needs +/-1.13 V.
+     - serious
+     - The gain is untrimmed and stated with its spread. The function figure takes one transimpedance from a known current in the high state.
+     - ``system`` at every corner, ``tz`` prints each state's transimpedance
+   * - The conveyor loop was checked only with the cell closed. With the cell open X carries only its own capacitance.
+     - serious
+     - The open cell is a case of the conveyor loop in both states.
+     - ``stab_conveyor`` cases 37 and 38, ``cal`` prints X's swing in the last decision cycle
+   * - Switching the Faradaic source on at reconnection needs milliseconds of settling, far beyond the CPU budget.
+     - serious
+     - The double layer starts at the charge of the first command and the Faradaic source is on from the start. Every run prints its CPU seconds and simulated span.
+     - ``cpu_s`` and ``span_us`` of every bench, row ``system_drift``
+   * - A plain search ends anywhere within one step, and the residual budget assumed half a step.
+     - moderate
+     - An extra half step is switched into the DAC's standing source during the search and released with the stored code, so the search rounds. A constant half step, as first planned, only moves the code (see the failure notes).
+     - ``cal`` rows ``cal_residual_hi`` and ``cal_residual_lo``
+   * - An upward X move of 1.3 V with the cell on X needed 4 us from the class-A leg.
+     - moderate
+     - The cell is off X during every move, and the unselected state is calibrated first.
+     - row ``cal_x_settled`` (X within 10 mV of its level at the first decision of each search and at reconnection)
+   * - At power-up the level shifters could close the CE switch on a dead VCMD, or the search could run on dead analog.
+     - moderate
+     - level_up comes up with its output low while VDDD is absent, and reset keeps the cell open.
+     - ``level_up_tb`` (VDDD held at 0), ``system`` (VDDA, bias and levels first, VDDD 2 us later)
+   * - The bias benches added +10 uA on top of the charge-transfer current.
+     - moderate
+     - The Faradaic source in the bias benches holds the total WE current at exactly +/-10 uA.
+     - ``bias_hi`` and ``bias_lo`` print ``iwe0_ua`` and ``iwe1_ua``
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A WE switch with its n-well on one side forward-biases in one of the two states while the cell floats 1.3 V away from X, and the search nulls the diode current.
+     - serious
+     - The force switch, the sense switch and the local sense switch are each two PMOS in series, with sources and wells joined at the middle node.
+     - ``cal`` (WE held at 2.7 V while the low state is searched), ``cal_precharge`` (WE at 1.4 V while the high state is searched)
+   * - The loop benches left out the cell current, which moves the pass PMOS current between I0 - 10 uA and I0 + 10 uA.
+     - serious
+     - The conveyor legs carry about 19 uA, and every closed-cell case of ``stab_control`` and ``stab_conveyor`` runs at -10, 0 and +10 uA.
+     - ``stab_control`` (36 cases), ``stab_conveyor`` (38 cases)
+   * - No bench checked the readout at both ends of full scale.
+     - moderate
+     - ``tz`` reads -10, -5, 0, +5 and +10 uA in both states and holds the ends to the line through +/-5 uA (row ``tz_ends``). The model bench, which is not built yet, must compare readouts at -10, 0 and +10 uA in both states against a linear model whose gain is taken within +/-5 uA.
+     - ``tz`` (row ``tz_ends``), ``model`` on the pending list
+   * - A reading within 150 us of closing the cell sees the double layer settling through Ru.
+     - serious
+     - The system bench uses Ru = 100 Ohm and waits 2 ms after each closure with CLK stopped, so that ngspice takes long steps.
+     - ``system`` (rows ``function_tt``, ``function`` and ``system_drift``)

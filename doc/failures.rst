@@ -1,0 +1,32 @@
+Design failures
+===============
+
+Each failure met while the circuit was built, with its cause and the fix. Where no fix was made the note says so.
+
+Conveyor high-state offset
+--------------------------
+The first conveyor read -1.6 uA of readout offset in the high state. The X-leg PMOS works at 0.3 V there while the Z-leg PMOS works at 1.5 V, so their output conductances left a large systematic difference, and a longer channel still left 0.64 uA at L = 16 um. A cascode (MPQ) was placed on the Z leg, with its gate driven by a small replica diode on X, so that both legs see the same drain voltage in the high state. Driving the cascode from the pass PMOS gate instead cost 0.64 % of gain and was not kept.
+
+Conveyor crossover with Ru = 100 Ohm
+------------------------------------
+In the block bench, with an ideal WE current sink and Ru = 100 Ohm, the conveyor loop crossed over at 48 to 250 kHz, because the pass PMOS is a follower into about 100 Ohm and the loop loses a factor of gm times Ru. The plan expected about 1 MHz. In the whole core, with the control loop closed around the cell, the conveyor crossovers of the closed-cell cases lie between 1.1 and 2.7 MHz at tt (``stab_conveyor``), above the control loop's 11 to 180 kHz, so no change was made.
+
+Half step of the trim DAC
+-------------------------
+The plan gave the DAC a constant standing half step so that the search would round. A constant current only moves the code that the search finds, because the comparator decides on the same net current that the stored code leaves in operation, so the residual stayed on one side (0 to 30 nA). A second half-unit chain with its own steering pair was added, driven by the logic's ``half`` output. It is asserted from reset until the second search ends, so the standing source is 32 units during the search and 31.5 units in operation, and the search rounds to +/-15 nA.
+
+Small devices of the trim DAC
+-----------------------------
+Single sinks sized from W = 1 to 32 um made bit 0 19 % light, and a narrow PMOS mirror from vbp moved its current by a factor of 2.2 between W = 1.7 and 2.6 um, because the kit's model bins change there. Every bit is built from repeated W = 2 um units, and the reference uses ten W = 22 um PMOS in series. The kit's g5v0d10v5 models also stop at L = 20 um, so longer devices are series stacks.
+
+Control amplifier crossover
+---------------------------
+With 25 pF of Miller capacitance the control loop crossed over at 15.5 kHz in its weakest case in the block bench. The capacitor was reduced to 20 pF, which gives 19 to 183 kHz over the 36 cases of that bench, and 11 kHz to the worst case of ``stab_control`` in the whole core.
+
+TIA loop broken at the second stage
+-----------------------------------
+The TIA loop was first broken at the gate of its second stage, with the Miller capacitor still across the break. The return ratio then held an inner loop through the first stage, the Miller capacitor and the feedback resistor, and its phase rose with frequency, which read as a margin of 420 degrees. The break was moved to the input gate on the summing node, as for the control amplifier, so the loop gain is the ordinary one.
+
+DC sweeps of the whole core
+---------------------------
+Every point of the DC sweeps of the bias benches needs dynamic gmin stepping in ngspice (about 1.6 s a point with the trim DAC in the circuit), also with 1 mV steps, with itl2 raised and with rshunt. The cause was not found. The bias sweeps were shortened to start 50 mV inside the window, which the figure definition allows, so that a run costs about 100 CPU seconds.
