@@ -2,7 +2,8 @@ CELLS := bias ctrl_amp cell_switch level_up conveyor tia trim_dac comparator
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/logic/lemwell_cosim.vvp
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlists logic test main signoff clean
 
@@ -21,13 +22,18 @@ $(COSIM): sim/lemwell_cosim.sv rtl/lemwell_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-test: all
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
+	touch $@
+
+test: all $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # whole-circuit transient at typical, with its readings and a plot of start-up and readout
-main: all
+main: all $(VENV)/ready
 	signoff sim signoff/lemwell.toml system --corner tt -j 1 --out build/main
-	$(PYTHON) scripts/plot_system.py build/main doc/system_tt.png
+	$(PYTHON) scripts/plot_system.py build/main build/main/system_tt.png
 
 signoff: all
 	signoff run signoff/lemwell.toml

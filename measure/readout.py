@@ -55,34 +55,40 @@ def code(table, moment):
     return total
 
 
+def level(table, name, moment):
+    time = column(table, "time")
+    return window_mean(time, column(table, name), moment - 20e-9, moment)
+
+
 def state_at(table, moment):
     return "hi" if level(table, "hi", moment) > logic_threshold(table) else "lo"
 
 
-def search_edges(table):
-    """Reset release, CAL_DONE, and the clock edges after the release."""
+def releases(table):
+    """Times at which RST_N rises."""
+    return rising_edges(column(table, "time"), column(table, "rst"), logic_threshold(table))
+
+
+def search_edges(table, release=None):
+    """Reset release, CAL_DONE, and the clock edges after the release (the first release unless one is given)."""
     time, threshold = column(table, "time"), logic_threshold(table)
-    release = first_rise(time, column(table, "rst"), threshold)
+    if release is None:
+        release = first_rise(time, column(table, "rst"), threshold)
     done = first_rise(time, column(table, "done"), threshold, release)
     edges = rising_edges(time, column(table, "clk"), threshold, release)
     if len(edges) < SYNC_EDGES + RECONNECT + 1:
-        raise MeasureError(f"only {len(edges)} clock edges after the reset release")
+        raise MeasureError(f"only {len(edges)} clock edges after the reset release at {release * 1e6:.2f} us")
     return release, done, edges
 
 
-def search_codes(table):
+def search_codes(table, release=None):
     """[(state, code)] of the first and the second search, read just before the edge that follows each last decision."""
-    _, _, edges = search_edges(table)
+    _, _, edges = search_edges(table, release)
     found = []
     for last in LAST_DECISIONS:
         moment = edges[SYNC_EDGES + last + 1] - 20e-9
         found.append((state_at(table, moment), code(table, moment)))
     return found
-
-
-def level(table, name, moment):
-    time = column(table, "time")
-    return window_mean(time, column(table, name), moment - 20e-9, moment)
 
 
 def calibration(table):
@@ -154,26 +160,29 @@ def system(table):
     return figures
 
 
-def precharge(tables):
-    """Code shift against the first (uncharged) run, and how far RE and CE stay inside the rails, over every run."""
-    if len(tables) < 2:
-        raise MeasureError("the precharge figures need the uncharged run and at least one charged run")
-    reference = dict(search_codes(tables[0]))
+def precharge(table, after_done=5e-6):
+    """Code shift of each later reset release against the first (uncharged) one, and how far RE and CE stay inside
+    the rails from each release until shortly after its CAL_DONE."""
+    found = releases(table)
+    if len(found) < 2:
+        raise MeasureError(f"{len(found)} reset releases, where the bench gives the uncharged one and at least one charged")
+    reference = dict(search_codes(table, found[0]))
     if len(reference) != 2:
-        raise MeasureError("the uncharged run did not search both states")
+        raise MeasureError("the uncharged search did not cover both states")
     figures = {f"code_{state}": value for state, value in reference.items()}
     shift, margin = 0, float("inf")
-    for number, table in enumerate(tables[1:], start=2):
-        for state, value in search_codes(table):
+    for number, release in enumerate(found[1:], start=2):
+        for state, value in search_codes(table, release):
             figures[f"code_{state}_run{number}"] = value
             shift = max(shift, abs(value - reference[state]))
-    for table in tables:
-        time = column(table, "time")
-        release, _, _ = search_edges(table)
-        supply = min(value for moment, value in zip(time, column(table, "vdda")) if moment >= release)
+    time = column(table, "time")
+    for release in found:
+        _, done, _ = search_edges(table, release)
+        inside = [index for index, moment in enumerate(time) if release <= moment <= done + after_done]
+        supply = min(column(table, "vdda")[index] for index in inside)
         for name in ("re", "ce"):
-            inside = [value for moment, value in zip(time, column(table, name)) if moment >= release]
-            margin = min(margin, min(inside), supply - max(inside))
+            values = [column(table, name)[index] for index in inside]
+            margin = min(margin, min(values), supply - max(values))
     figures["code_shift_lsb"] = shift
     figures["rail_margin_v"] = margin
     return figures
@@ -182,15 +191,9 @@ def precharge(tables):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="calibration or whole-circuit figures from a transient table")
     parser.add_argument("kind", choices=["calibration", "system", "precharge"])
-    parser.add_argument("tables", nargs="+", help="one table, or for precharge the uncharged run first")
+    parser.add_argument("table")
     args = parser.parse_args(argv)
-    tables = [read_table(path) for path in args.tables]
-    if args.kind == "precharge":
-        figures = precharge(tables)
-    elif len(tables) != 1:
-        raise MeasureError(f"{args.kind} takes one table")
-    else:
-        figures = (calibration if args.kind == "calibration" else system)(tables[0])
+    figures = {"calibration": calibration, "system": system, "precharge": precharge}[args.kind](read_table(args.table))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

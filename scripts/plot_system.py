@@ -25,7 +25,7 @@ def main(argv=None):
     time = [moment * 1e3 for moment in column(table, "time")]
 
     figure, (start, readout) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100)
-    early = [index for index, moment in enumerate(time) if moment <= 0.07]
+    early = [index for index, moment in enumerate(time) if moment <= 0.15]
     for name, label in (("rst", "RST_N"), ("done", "CAL_DONE"), ("out", "OUT")):
         start.plot([time[i] * 1e3 for i in early], [column(table, name)[i] for i in early], label=label)
     start.set_xlabel("time (us)")
@@ -37,7 +37,6 @@ def main(argv=None):
     read = [(v - o) / resistance * 1e6 for v, o in zip(column(table, "vref"), column(table, "out"))]
     readout.plot(time, read, label="OUT read at 100 kOhm")
     readout.plot(time, [value * 1e6 for value in column(table, "iexp")], "--", label="commanded cell current")
-    readout.plot(time, [value * 1.8 / max(column(table, "wesel")) for value in column(table, "wesel")], ":", label="WE_SEL")
     readout.set_xlabel("time (ms)")
     readout.set_ylabel("uA")
     readout.set_title("readout, high state then low state")

@@ -120,3 +120,32 @@ def integrator_margin(unity, second_pole):
     crossover = math.sqrt(low * high)
     phase = -90 - math.degrees(math.atan(crossover / second_pole)) + 90 - math.degrees(math.atan2(crossover, 0.1))
     return 180 + phase, crossover
+
+
+def precharge_table(path, searches, rail_dip=0.0, dip_segment=1):
+    """One reset release every 50 us, each with a search that stores (first state, first code, second code).
+
+    RE and CE sit at 1 V, and RE dips by rail_dip volts below that in the middle of the given segment's search.
+    """
+    time = grid(50e-6 * len(searches) + 5e-6, 10e-9)
+    edges = [0.5e-6 + k * 1e-6 for k in range(len(time))]
+    rst, done, hi, codes, re = [], [], [], [], []
+    for t in time:
+        segment = min(int(t // 50e-6), len(searches) - 1)
+        release = 5e-6 + 50e-6 * segment
+        first_state, first_code, second_code = searches[segment]
+        after = [edge for edge in edges if edge > release + 10e-9][:40]
+        rst.append(1.8 if release + 10e-9 <= t < 50e-6 * (segment + 1) - 4e-6 or t >= release + 10e-9 and segment == len(searches) - 1 else 0.0)
+        done.append(1.8 if t >= after[35] + 10e-9 and rst[-1] > 0 else 0.0)
+        if t < after[2 + 15]:
+            state, value = first_state, first_code if t > after[2 + 14] else 32
+        else:
+            state = "lo" if first_state == "hi" else "hi"
+            value = second_code if t > after[2 + 30] else 32
+        hi.append(1.8 if state == "hi" else 0.0)
+        codes.append(value)
+        re.append(1.0 - (rail_dip if segment == dip_segment and after[10] < t < after[11] else 0.0))
+    bits = {f"t{bit}": [1.8 * ((value >> bit) & 1) for value in codes] for bit in range(6)}
+    columns = {"time": time, "clk": clock(time), "rst": rst, "done": done, "hi": hi, **bits,
+               "re": re, "ce": [1.0] * len(time), "vdda": [3.0] * len(time)}
+    return write(path, columns)

@@ -3,7 +3,7 @@ import pytest
 from measure import MeasureError
 from measure.readout import calibration, main, precharge, search_codes, system
 from measure.waves import read_table
-from tables import calibration_table, system_table
+from tables import calibration_table, precharge_table, system_table
 
 
 @pytest.fixture(scope="module")
@@ -50,22 +50,33 @@ def test_search_codes_in_search_order(cal):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_precharge_takes_the_larger_code_shift_in_either_order(tmp_path, order):
-    reference = read_table(calibration_table(tmp_path / "a.txt"))
-    shifted = [read_table(calibration_table(tmp_path / "b.txt", code_hi=22)),
-               read_table(calibration_table(tmp_path / "c.txt", code_lo=36))]
+    later = [("lo", 39, 22), ("hi", 24, 36)]
     if order:
-        shifted.reverse()
-    tables = [reference, *shifted]
-    for table in tables:
-        table["vdda"] = [3.0] * len(table["time"])
-    figures = precharge(tables)
+        later.reverse()
+    table = read_table(precharge_table(tmp_path / "precharge.txt", [("hi", 21, 39), *later]))
+    figures = precharge(table)
+    assert figures["code_hi"] == 21
+    assert figures["code_lo"] == 39
     assert figures["code_shift_lsb"] == 3
-    assert figures["rail_margin_v"] == pytest.approx(0.79, abs=1e-6)
+    assert figures["rail_margin_v"] == pytest.approx(1.0, abs=1e-6)
 
 
-def test_precharge_needs_a_supply_column(cal):
+def test_precharge_sees_a_dip_below_the_rail(tmp_path):
+    table = read_table(precharge_table(tmp_path / "precharge.txt", [("hi", 21, 39), ("lo", 39, 21)], rail_dip=1.3))
+    assert precharge(table)["rail_margin_v"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_precharge_needs_a_second_release(tmp_path):
+    table = read_table(precharge_table(tmp_path / "precharge.txt", [("hi", 21, 39)]))
     with pytest.raises(MeasureError):
-        precharge([cal, cal])
+        precharge(table)
+
+
+def test_precharge_needs_a_supply_column(tmp_path):
+    table = read_table(precharge_table(tmp_path / "precharge.txt", [("hi", 21, 39), ("lo", 39, 21)]))
+    del table["vdda"]
+    with pytest.raises(MeasureError):
+        precharge(table)
 
 
 def test_system_error_against_the_expected_current(tmp_path):
