@@ -26,7 +26,7 @@ foreach hi 1 0
       alter vcmd dc = $command
       foreach current -10u 0 10u
         alter iset dc = $current
-        ac dec 20 1 100meg
+        ac dec 20 0.1 100meg
         let loop = -v(x_drive) / v(x_gate)
         let tr = real(loop)
         let ti = imag(loop)
@@ -44,7 +44,7 @@ alter von dc = 0
 foreach hi 1 0
   let drive = $hi * $vddd_level
   alter vhi dc = $&drive
-  ac dec 20 1 100meg
+  ac dec 20 0.1 100meg
   let loop = -v(x_drive) / v(x_gate)
   let tr = real(loop)
   let ti = imag(loop)

@@ -24,7 +24,7 @@ foreach hi 1 0
   alter vcmd dc = $&command
   foreach current -10u 0 10u
     alter iset dc = $current
-    ac dec 20 1 100meg
+    ac dec 20 0.1 100meg
     let loop = -v(tz_sense) / v(tz_gate)
     let tr = real(loop)
     let ti = imag(loop)

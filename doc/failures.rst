@@ -30,3 +30,7 @@ The TIA loop was first broken at the gate of its second stage, with the Miller c
 DC sweeps of the whole core
 ---------------------------
 Every point of the DC sweeps of the bias benches needs dynamic gmin stepping in ngspice (about 1.6 s a point with the trim DAC in the circuit), also with 1 mV steps, with itl2 raised and with rshunt. The cause was not found. The bias sweeps were shortened to start 50 mV inside the window, which the figure definition allows, so that a run costs about 100 CPU seconds.
+
+Trim DAC reference at power-up
+------------------------------
+In the first system run, reset was released 14 us after VDDA and the low-state search stored code 3 where the calibration testbench finds 28, so the low-state reading was 0.78 uA (7.8 % FS) high. The DAC reference mirror carries 0.48 uA into the gates of 128 long unit devices and needs about 30 us after power-up to settle, so OUT did not follow the trial codes of the first search. The datasheet now requires RST_N to stay low for 80 us after VDDA, and the system testbench releases it at 80 us. A reference with a faster start would remove the wait, but it would take current from the 5 uA budget.

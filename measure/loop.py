@@ -24,7 +24,8 @@ def phase_margin(frequency, real, imaginary):
         phase.append(angle)
     if magnitude[0] <= 1:
         raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, below 1 from the start")
-    if abs(phase[0]) > 90:
+    # a negative-feedback loop starts between 0 and -90 degrees, a positive-feedback one between +90 and 180
+    if not -135 <= phase[0] <= 45:
         raise MeasureError(f"the loop gain starts at {phase[0]:.0f} degrees: the loop is not negative feedback at low frequency")
     for index in range(1, len(frequency)):
         if magnitude[index - 1] > 1 >= magnitude[index]:

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // d_cosim takes one input vector and one output vector, most significant bit first
 module lemwell_cosim (

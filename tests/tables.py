@@ -95,14 +95,14 @@ def system_table(path, rt=100e3, expected=3.8e-6, error_hi=0.0, error_lo=0.0):
     return write(path, columns)
 
 
-def loop_table(path, unity=1e5, second_pole=1e5, gain_sign=1.0):
+def loop_table(path, unity=1e5, second_pole=1e5, gain_sign=1.0, first_pole=0.1):
     """An integrator with a second pole: T = sign * (unity / jf) / (1 + jf / second_pole)."""
     frequency = [10 ** (index / 40) for index in range(0, 361)]
     real, imaginary = [], []
     for f in frequency:
         value = gain_sign * (unity / complex(0, f)) / complex(1, f / second_pole)
         # a real loop has a finite DC gain: a pole at 0.1 Hz keeps the phase near 0 at 1 Hz
-        value *= complex(0, f) / complex(0.1, f)
+        value *= complex(0, f) / complex(first_pole, f)
         real.append(value.real)
         imaginary.append(value.imag)
     return write(path, {"frequency": frequency, "tr": real, "ti": imaginary})

@@ -26,6 +26,11 @@ def test_margin_of_a_wide_loop(tmp_path):
     assert crossover == pytest.approx(1e5, rel=0.01)
 
 
+def test_an_integrating_loop_is_accepted(tmp_path):
+    margin, _ = margin_of(loop_table(tmp_path / "loop.txt", unity=1e5, second_pole=1e7, first_pole=1e-3))
+    assert margin == pytest.approx(89.4, abs=0.3)
+
+
 def test_positive_feedback_fails(tmp_path):
     with pytest.raises(MeasureError):
         margin_of(loop_table(tmp_path / "loop.txt", gain_sign=-1.0))
