@@ -1,0 +1,66 @@
+# Lemwell
+
+Lemwell is a self-calibrating, wide-swing three-electrode potentiostat IP for SKY130 (g5v0d10v5 devices, VDDA 3.0 to 3.6 V, 0 to 70 °C). It holds the cell bias E = V(WE) − V(RE) from −1.2 V to +2.2 V on a 3.0 V supply and reads the cell current at ±10 µA full scale. The working electrode is the X terminal of a second-generation current conveyor whose Y input switches between 2.7 V and 1.4 V, the dynamic analog ground of *Wide Voltage Swing Potentiostat with Dynamic Analog Ground to Expand Electrochemical Potential Windows in Integrated Microsystems* (Section 3). A control amplifier drives CE, a TIA converts the conveyor's Z current, and a 6-bit trim DAC, a comparator and a SystemVerilog successive-approximation search null the readout offset at start-up, once for each WE state.
+
+```
+  VCMD ──►┌──────────┐  ┌─────────────┐
+          │ ctrl_amp ├─►│ cell_switch ├──► CE ─┐
+  RE ◄────┤ (−)      │◄─┤ park / sense│◄── RE ◄┤  cell
+          └──────────┘  └─────────────┘        │  CE─1k─RE─Ru─┬─2.6µF─┬─WE
+  VWEH 2.7 ─┐          ┌──────────────┐        │              └─1MΩ───┘
+  VWEL 1.4 ─┴─ Y sel ─►│   conveyor   │ X ◄────┘ WE
+                we_hi ►│   (CCII)     │ Z ──┬──►┌─────┐
+                we_on ►│              │     │   │ TIA ├──┬──► OUT = VREF − Rt·I(WE)
+                       └──────────────┘     │   └─────┘  │
+                       ┌──────────┐         │            │
+          trim, half ─►│ trim_dac ├─────────┘   ┌────────▼───┐
+                       └──────────┘             │ comparator │◄── VREF
+  CLK RST_N WE_SEL ───► logic (SAR, Icarus) ◄───┴────────────┘
+                        └─► level_up ─► switches, CAL_DONE
+```
+
+The pins, the operation and the start-up timing are in the [datasheet](doc/datasheet.rst). The leaf cells are xschem schematics in `xschem/`, the top level is hand-written SPICE in `spice/`, the calibration logic is `rtl/lemwell_logic.sv`, and the testbenches are plain ngspice decks in `benches/`.
+
+## Results
+
+Every figure below was simulated on the schematics with estimated wire loads; no layout exists yet. The figures come from the run `signoff run signoff/lemwell.toml` of 2026-12-22, whose report is written to `build/signoff/lemwell/report.json`. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). The whole CI run, including that sign-off run, takes about 20 minutes on 8 cores.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| function_tt, readout error, both WE states | ≤ 2 % FS | 0.19 | | | schematic |
+| function, readout error, both WE states | ≤ 2 % FS | 0.19 | 0.14 | 0.008 | schematic |
+| bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | ≥ 2.45 | ≥ 2.45 | ≥ 2.45 | schematic |
+| bias_hi_stretch | ≥ 2.4 V | ≥ 2.45 | ≥ 2.45 | ≥ 2.45 | schematic |
+| bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | ≤ −1.45 | ≤ −1.45 | ≤ −1.45 | schematic |
+| cal_residual_hi, offset after calibration | ≤ 100 nA | 21 | 18 | 27 | schematic |
+| cal_residual_lo | ≤ 100 nA | 31 | 16 | 31 | schematic |
+| cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | schematic |
+| tz_match, transimpedance of the two states | ≤ 2 % | 0.10 | 0.14 | 0.08 | schematic |
+| pm_control | ≥ 45° | 89 | 89 | 89 | schematic |
+| pm_conveyor | ≥ 45° | 48 | 59 | 37 (unmet) | schematic |
+| pm_tia | ≥ 45° | 58 | 65 | 53 | schematic |
+| iq at 3.3 V | ≤ 800 µA | 264 | | | schematic |
+| model | ≤ 1 % FS | not built | | | |
+| logic_bench, logic_reset | 0 | not built | | | |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not built | | | |
+
+The bias sweeps end at 2.45 V and −1.45 V without a miss, so those figures are lower bounds. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design review (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (1.9 mV), two successive readings within 0.2 % FS (0.005 % FS), and the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.04 % FS).
+
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. Design failures met so far are in `doc/failures.rst`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`ivlng`), xschem, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with venv. Python packages (pytest, matplotlib) are installed by make into `build/venv`.
+
+## Use
+
+On a fresh machine with the tools above, two commands do all the set-up:
+
+```
+make main    # whole-circuit transient at tt: prints its readings, writes build/main/system_tt.png
+make test    # builds the netlists and the logic, passes the measurement tests
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test`, prints the pending list and runs `signoff run signoff/lemwell.toml`. `doc/system_tt.png` in the datasheet is the plot that `make main` writes, made by `scripts/plot_system.py`.
+
+The figures that the benches write are computed by the `measure` package (bias reach, phase margin, calibration and readout figures, CPU time), which `tests/` checks against synthetic waveforms with known answers.
