@@ -147,19 +147,19 @@ C {devices/lab_pin.sym} 1300 450 0 1 {name=l83 lab=drive}
 C {devices/lab_pin.sym} 1300 510 0 1 {name=l84 lab=zh}
 C {devices/lab_pin.sym} 1280 480 0 0 {name=l85 lab=VSS}
 T {nulling zero} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 480 0 0 {name=CCH model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 480 0 0 {name=CCH model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 450 0 1 {name=l86 lab=zh}
 C {devices/lab_pin.sym} 1560 510 0 1 {name=l87 lab=n1}
-T {miller, high state} 1500 550 0 0 0.2 0.2 {}
+T {miller 8.2 pF, high-state crossover} 1500 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1820 480 0 0 {name=RZL W=1 L=47 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l88 lab=drive}
 C {devices/lab_pin.sym} 1820 510 0 1 {name=l89 lab=zl}
 C {devices/lab_pin.sym} 1800 480 0 0 {name=l90 lab=VSS}
 T {nulling zero} 1760 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 720 0 0 {name=CCL model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 720 0 0 {name=CCL model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 690 0 1 {name=l91 lab=zl}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l92 lab=p1}
-T {miller, low state} -60 790 0 0 0.2 0.2 {}
+T {miller 6 pF, low-state crossover} -60 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 720 0 0 {name=MPX W=400 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 690 0 1 {name=l93 lab=VDDA}
 C {devices/lab_pin.sym} 280 750 0 1 {name=l94 lab=x}
