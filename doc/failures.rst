@@ -9,7 +9,11 @@ The first conveyor read -1.6 uA of readout offset in the high state. The X-leg P
 
 Conveyor crossover with Ru = 100 Ohm
 ------------------------------------
-In the block bench, with an ideal WE current sink and Ru = 100 Ohm, the conveyor loop crossed over at 48 to 250 kHz, because the pass PMOS is a follower into about 100 Ohm and the loop loses a factor of gm times Ru. The plan expected about 1 MHz. In the whole core, with the control loop closed around the cell, the conveyor crossovers of the closed-cell cases lie between 1.1 and 2.7 MHz at tt (``stab_conveyor``), above the control loop's 11 to 180 kHz, so no change was made.
+In the block bench, with RE grounded and Ru = 100 Ohm, the conveyor loop crossed over at 48 to 250 kHz, because the pass PMOS is a follower into about 100 Ohm and the loop loses a factor of gm times Ru. The plan expected about 1 MHz. In the whole core the control loop holds RE only up to its own crossover, so above it the conveyor sees about Ru + 1 kOhm and crosses over at 1 to 3 MHz. No change was made for this.
+
+Conveyor margin in the whole core
+---------------------------------
+The first sign-off run gave the conveyor loop 48 degrees at tt and 37 degrees at ff_hot (``stab_conveyor``, high state, Ru = 100 Ohm, cell current -10 uA, where the pass PMOS carries its largest current). With the cell closed the phase falls quickly above 1 MHz, and the 4 pF Miller capacitors put the crossover at 2.3 to 2.8 MHz. The Miller capacitors were raised to 8.2 pF (high state) and 6 pF (low state), which moves the crossover to about 1.2 MHz and gives 72 degrees at tt and 61 degrees at ff_hot. The lowest closed-cell crossover is then about 0.8 MHz, still more than four times the control loop's highest, and X settles within 1.9 us after a state change.
 
 Half step of the trim DAC
 -------------------------
