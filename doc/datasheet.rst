@@ -82,4 +82,4 @@ Readout
 
 .. image:: system_tt.png
 
-The plot shows the system testbench at tt (``make main``, written by ``scripts/plot_system.py``): power-up with VDDA first, the calibration from RST_N to CAL_DONE, and the cell current read at 100 kOhm in the high state and, after a WE_SEL change at 2.36 ms, in the low state. The spikes are the cell closures, where OUT saturates for a few microseconds while the double layer takes up the reconnection. The readings are taken 2 ms after each closure.
+The plot shows the system testbench at tt (``make main`` of 2026-12-22, drawn by ``scripts/plot_system.py``): power-up with VDDA first, the calibration from RST_N to CAL_DONE, and the cell current read at 100 kOhm in the high state and, after a WE_SEL change at 2.36 ms, in the low state. The spikes are the cell closures, where OUT saturates for a few microseconds while the double layer takes up the reconnection. The readings are taken 2 ms after each closure.

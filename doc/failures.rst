@@ -25,7 +25,7 @@ Single sinks sized from W = 1 to 32 um made bit 0 19 % light, and a narrow PMOS 
 
 Control amplifier crossover
 ---------------------------
-With 25 pF of Miller capacitance the control loop crossed over at 15.5 kHz in its weakest case in the block bench. The capacitor was reduced to 20 pF, which gives 19 to 183 kHz over the 36 cases of that bench, and 11 kHz to the worst case of ``stab_control`` in the whole core.
+With 25 pF of Miller capacitance the control loop crossed over at 15.5 kHz in its weakest case in the block bench. The capacitor was reduced to 20 pF, which gives 19 to 183 kHz over the 36 cases of that bench.
 
 TIA loop broken at the second stage
 -----------------------------------

@@ -23,12 +23,12 @@ The pins, the operation and the start-up timing are in the [datasheet](doc/datas
 
 ## Results
 
-Every figure below was simulated on the schematics with estimated wire loads; no layout exists yet. The figures come from the run `signoff run signoff/lemwell.toml` of 2026-12-22, whose report is written to `build/signoff/lemwell/report.json`. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). The whole CI run, including that sign-off run, takes about 20 minutes on 8 cores.
+Every figure below was simulated on the schematics with estimated wire loads; no layout exists yet. The figures come from the CI run of 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, which ran `signoff run signoff/lemwell.toml` and wrote `build/signoff/lemwell/report.json`). Its verdict was SIGNOFF OPEN: every row that failed is on the pending list. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). That CI run took 21 minutes on 8 cores (154 CPU minutes).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt, readout error, both WE states | ≤ 2 % FS | 0.19 | | | schematic |
-| function, readout error, both WE states | ≤ 2 % FS | 0.19 | 0.14 | 0.008 | schematic |
+| function_tt, readout error, both WE states | ≤ 2 % FS | 0.23 | | | schematic |
+| function, readout error, both WE states | ≤ 2 % FS | 0.23 | 0.17 | 0.04 | schematic |
 | bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | ≥ 2.45 | ≥ 2.45 | ≥ 2.45 | schematic |
 | bias_hi_stretch | ≥ 2.4 V | ≥ 2.45 | ≥ 2.45 | ≥ 2.45 | schematic |
 | bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | ≤ −1.45 | ≤ −1.45 | ≤ −1.45 | schematic |
@@ -36,15 +36,15 @@ Every figure below was simulated on the schematics with estimated wire loads; no
 | cal_residual_lo | ≤ 100 nA | 31 | 16 | 31 | schematic |
 | cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | schematic |
 | tz_match, transimpedance of the two states | ≤ 2 % | 0.10 | 0.14 | 0.08 | schematic |
-| pm_control | ≥ 45° | 89 | 89 | 89 | schematic |
-| pm_conveyor | ≥ 45° | 48 | 59 | 37 (unmet) | schematic |
+| pm_control | ≥ 45° | 91 | 91 | 91 | schematic |
+| pm_conveyor | ≥ 45° | 72 | 82 | 61 | schematic |
 | pm_tia | ≥ 45° | 58 | 65 | 53 | schematic |
 | iq at 3.3 V | ≤ 800 µA | 264 | | | schematic |
 | model | ≤ 1 % FS | not built | | | |
 | logic_bench, logic_reset | 0 | not built | | | |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not built | | | |
 
-The bias sweeps end at 2.45 V and −1.45 V without a miss, so those figures are lower bounds. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design review (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (1.9 mV), two successive readings within 0.2 % FS (0.005 % FS), and the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.04 % FS).
+The bias sweeps end at 2.45 V and −1.45 V without a miss, so those figures are lower bounds. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design review (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (1.9 mV), two successive readings within 0.2 % FS (0.003 % FS), and the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.04 % FS).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. Design failures met so far are in `doc/failures.rst`.
 
