@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic only, and a second reading of the plan added four cases. Each finding below names the failing case, its severity, the fix that was built or the reason for none, and the bench in this project that covers it. Figures quoted here come from the runs named in the README's results table.
+The architecture (*Lemwell architecture*) was reviewed before design work by reading and arithmetic only, and a second reading of it added four cases. Each finding below names the failing case, its severity, the fix that was built or the reason for none, and the bench in this project that covers it. Figures quoted here come from the runs named in the README's results table.
 
 Findings of the first review
 ----------------------------

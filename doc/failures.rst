@@ -9,7 +9,7 @@ The first conveyor read -1.6 uA of readout offset in the high state. The X-leg P
 
 Conveyor crossover with Ru = 100 Ohm
 ------------------------------------
-In the block bench, with RE grounded and Ru = 100 Ohm, the conveyor loop crossed over at 48 to 250 kHz, because the pass PMOS is a follower into about 100 Ohm and the loop loses a factor of gm times Ru. The plan expected about 1 MHz. In the whole core the control loop holds RE only up to its own crossover, so above it the conveyor sees about Ru + 1 kOhm and crosses over at 1 to 3 MHz. No change was made for this.
+In the block bench, with RE grounded and Ru = 100 Ohm, the conveyor loop crossed over at 48 to 250 kHz, because the pass PMOS is a follower into about 100 Ohm and the loop loses a factor of gm times Ru. The architecture (*Lemwell architecture*, Budgets) expected about 1 MHz. In the whole core the control loop holds RE only up to its own crossover, so above it the conveyor sees about Ru + 1 kOhm and crosses over at 1 to 3 MHz. No change was made for this.
 
 Conveyor margin in the whole core
 ---------------------------------
@@ -17,7 +17,7 @@ The first sign-off run gave the conveyor loop 48 degrees at tt and 37 degrees at
 
 Half step of the trim DAC
 -------------------------
-The plan gave the DAC a constant standing half step so that the search would round. A constant current only moves the code that the search finds, because the comparator decides on the same net current that the stored code leaves in operation, so the residual stayed on one side (0 to 30 nA). A second half-unit chain with its own steering pair was added, driven by the logic's ``half`` output. It is asserted from reset until the second search ends, so the standing source is 32 units during the search and 31.5 units in operation, and the search rounds to +/-15 nA.
+*Lemwell architecture* (Budgets) gave the DAC a constant standing half step so that the search would round. A constant current only moves the code that the search finds, because the comparator decides on the same net current that the stored code leaves in operation, so the residual stayed on one side (0 to 30 nA). A second half-unit chain with its own steering pair was added, driven by the logic's ``half`` output. It is asserted from reset until the second search ends, so the standing source is 32 units during the search and 31.5 units in operation, and the search rounds to +/-15 nA.
 
 Small devices of the trim DAC
 -----------------------------
