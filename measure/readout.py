@@ -175,13 +175,14 @@ def precharge(table, after_done=5e-6):
         for state, value in search_codes(table, release):
             figures[f"code_{state}_run{number}"] = value
             shift = max(shift, abs(value - reference[state]))
-    time = column(table, "time")
+    time, vdda = column(table, "time"), column(table, "vdda")
+    pins = [column(table, name) for name in ("re", "ce")]
     for release in found:
         _, done, _ = search_edges(table, release)
         inside = [index for index, moment in enumerate(time) if release <= moment <= done + after_done]
-        supply = min(column(table, "vdda")[index] for index in inside)
-        for name in ("re", "ce"):
-            values = [column(table, name)[index] for index in inside]
+        supply = min(vdda[index] for index in inside)
+        for pin in pins:
+            values = [pin[index] for index in inside]
             margin = min(margin, min(values), supply - max(values))
     figures["code_shift_lsb"] = shift
     figures["rail_margin_v"] = margin

@@ -57,10 +57,6 @@ def window_mean(time, values, start, stop):
     return area / (stop - start)
 
 
-def value_at(time, values, moment):
-    return window_mean(time, values, moment - 1e-12, moment) if moment > time[0] else values[0]
-
-
 def rising_edges(time, values, level, start=None, stop=None):
     """Times at which the signal crosses the level upward, interpolated."""
     found = []
