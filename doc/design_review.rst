@@ -74,3 +74,37 @@ Cases of the second reading
      - serious
      - The system bench uses Ru = 100 Ohm and waits 2 ms after each closure with CLK stopped, so that ngspice takes long steps.
      - ``system`` (rows ``function_tt``, ``function`` and ``system_drift``)
+
+Findings on the first landing
+-----------------------------
+
+These cases were found at tt by reading the conveyor netlist and its operating points at +10 and -10 uA in both WE states, after the first landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In the low state Z (at VREF = 1.5 V) sits above X (1.4 V), so the Z-leg cascode ran in triode at 33 to 39 mV, the two bias PMOS worked 130 mV apart, and the offset moved by 0.46 uA for each volt of VREF and VWEL after the calibration.
+     - serious
+     - The X leg has its own cascode (MPXQ), a switch in the high state. In the low state both cascodes share one fixed gate bias, so both bias PMOS drains sit near 2 V. The replica sink and its twin on Z are switched off in the low state (see the failure notes).
+     - ``conveyor_tb`` (``z_offset_na_*``, ``z_offset_per_vref_na_v_*``, ``z_offset_per_level_na_v_*``), ``conveyor_headroom``
+   * - The replica diode (L = 2 um) and the Z-leg cascode (L = 1 um) differ in length, which put zc 49 mV above X in the high state and left -82 nA of systematic offset.
+     - moderate
+     - The replica is drawn at L = 1 um and W = 4 um, the cascode's current density at 0.94 uA, and the cascode is 25 such units.
+     - ``conveyor_tb`` (``z_offset_na_hi``, -17 nA at tt)
+   * - Thin headroom at tt: MPZ and MPX at +108 and +156 mV of Vds - Vdsat in the high state, MPT and MN5 at +226 and +218 mV in the low state.
+     - moderate
+     - The PMOS pair is shorter (L = 5 um) and its tail switch wider, which lifts MPT to +306 mV, and the mirror cascode bias is raised, which lifts MM1 and MM2 from +141 to +227 mV. MPX and MPZ keep +150 to +162 mV, because VDDA - VWEH leaves them 0.3 V and their overdrive is set by vbp. MN5 keeps +218 mV, because its drain sits one gate-source voltage below X at the pass gate. The datasheet tabulates every signal-path device.
+     - ``conveyor_headroom`` at tt, the corners and the crossings ss at 70 C and ff at 0 C
+   * - Every DC point of the bias sweeps needed gmin stepping, so the sweeps were cut at 2.45 V and -1.45 V and reported the sweep's end as the reach.
+     - moderate
+     - The cause is the HSPICE compatibility mode of the sign-off, under which ngspice solves every DC point from a cold start. Floating idle nodes are not the cause. The bias benches step to the first miss, 50 mV at a time and then 10 mV, so they report the real reach.
+     - ``bias_hi`` and ``bias_lo`` (``reach_v``, ``sweep_points``)
+   * - The comparator's offset sigma (0.81 mV over 30 seeds at tt) was not a row, though the residual budget rests on it.
+     - minor
+     - A row of the project's own holds the sigma over 30 samples at every corner to the specification's 2 mV.
+     - ``comparator_offset`` (row ``comparator_offset_sigma``)

@@ -7,6 +7,10 @@ Conveyor high-state offset
 --------------------------
 The first conveyor read -1.6 uA of readout offset in the high state (``conveyor_tb`` at tt). The X-leg PMOS works at 0.3 V there while the Z-leg PMOS works at 1.5 V, so their output conductances left a large systematic difference, and a longer channel still left 0.64 uA at L = 16 um. A cascode (MPQ) was placed on the Z leg, with its gate driven by a small replica diode on X, so that both legs see the same drain voltage in the high state. Driving the cascode from the pass PMOS gate instead cost 0.64 % of gain and was not kept.
 
+Conveyor Z leg in the low state
+-------------------------------
+The Z-leg cascode MPQ sat in triode in the low state (Vds of 33 to 39 mV against a saturation voltage of about 150 mV, ``conveyor_tb`` at tt on the schematic of the first landing). Z is held at VREF = 1.5 V, above X at 1.4 V, so no PMOS cascode between the Z-leg drain and Z can hold that drain at X. The X-leg and Z-leg PMOS then worked at 1.59 V and 1.46 V, which left -90 nA of offset, and the offset moved by 0.46 uA for each volt of VREF and of VWEL. In the high state the replica diode (L = 2 um) and the cascode (L = 1 um) differed in length, which left zc 49 mV above X and -82 nA of offset. The X leg now has its own cascode (MPXQ). In the high state its gate is at VSS, so it acts as a switch, and the Z cascode follows a replica on X as before, now drawn at the cascode's length and current density. In the low state both cascodes take one fixed gate bias (MPK, MNK), so both drains sit near 2 V whatever VREF and VWEL are, and the replica and its matching sink on Z are switched off. ``conveyor_tb`` at tt on 2026-12-23 gives -17 nA (high) and -2.2 nA (low) of offset, and 14 and 9 nA per volt of VREF. Against the selected WE level the low state moves by 6 nA per volt. The high state still moves by 151 nA per volt of VWEH (1,069 before), because its bias PMOS works 0.3 V from VDDA, where its output resistance falls quickly, and the two drains still differ by about 10 mV.
+
 Conveyor crossover with Ru = 100 Ohm
 ------------------------------------
 In ``conveyor_tb``, with RE grounded and Ru = 100 Ohm, the conveyor loop crossed over at 48 to 250 kHz over the three corners, because the pass PMOS is a follower into about 100 Ohm and the loop loses a factor of gm times Ru. The architecture (*Lemwell architecture*, Budgets) expected about 1 MHz. In the whole core the control loop holds RE only up to its own crossover, so above it the conveyor sees about Ru + 1 kOhm and crossed over at 1 to 3 MHz (``stab_conveyor`` of the first sign-off run). No change was made for this.
@@ -33,7 +37,7 @@ The TIA loop was first broken at the gate of its second stage, with the Miller c
 
 DC sweeps of the whole core
 ---------------------------
-Every point of the DC sweeps of ``bias_hi`` and ``bias_lo`` at tt needs dynamic gmin stepping in ngspice (about 1.6 s a point with the trim DAC in the circuit), also with 1 mV steps, with itl2 raised and with rshunt. The cause was not found. The bias sweeps were shortened to start 50 mV inside the window, which the figure definition allows, so that a run costs about 100 CPU seconds.
+Every point of the DC sweeps of ``bias_hi`` and ``bias_lo`` at tt needed dynamic gmin stepping in ngspice (about 1.6 s a point with the trim DAC in the circuit), also with 1 mV steps, with itl2 raised and with rshunt. The conveyor alone showed the same in ``conveyor_tb``, and tying its idle nodes (p1, n1, pd, nd, ptail, ntail and the middle nodes of the WE switches) to a rail through 10 MOhm changed nothing, so floating nodes are not the cause. The cause is the HSPICE compatibility mode that the sign-off sets for the kit (``ngbehavior=hsa``). In that mode ngspice runs its whole operating-point search from a cold start at every point of a DC sweep, and the cold start of a circuit with these feedback loops needs gmin stepping. The same conveyor sweep of 22 points needed it at every point under ``hsa`` and at 4 points under ``ngbehavior=a``, and node sets taken from a solved point let the cold starts of that state converge directly. The mode is not the project's to change. The bias benches now step the command by 50 mV until the first miss and then by 10 mV from the last command held, so that they report the real reach with 13 to 16 points (25 and 43 CPU seconds at tt, on 2026-12-23).
 
 Trim DAC reference at power-up
 ------------------------------

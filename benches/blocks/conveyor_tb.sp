@@ -128,6 +128,47 @@ echo "pm_worst_deg = $pm_worst"
 echo "fc_closed_least_khz = $fc_least"
 echo "loop_gain_least_db = $gain_least"
 
+* readout offset against vref and the selected we level, cell closed
+alter von dc = $supply
+alter vonb dc = 0
+alter icell dc = 0
+alter ru = 100
+foreach high 1 0
+  let hi_v = $high * $supply
+  let hib_v = (1 - $high) * $supply
+  alter vhi dc = $&hi_v
+  alter vhib dc = $&hib_v
+  if $high = 1
+    set state = hi
+    set level_source = vweh
+    set level = $level_hi
+  else
+    set state = lo
+    set level_source = vwel
+    set level = $level_lo
+  end
+  alter vz dc = 1.45
+  op
+  let offset = (i(vz) - i(vwe)) * 1e9
+  set offset_below = "$&offset"
+  alter vz dc = 1.55
+  op
+  let slope = ((i(vz) - i(vwe)) * 1e9 - $offset_below) / 0.1
+  echo "z_offset_per_vref_na_v_{$state} = $&slope"
+  alter vz dc = 1.5
+  let shifted = $level - 0.05
+  alter $level_source dc = $&shifted
+  op
+  let offset = (i(vz) - i(vwe)) * 1e9
+  set offset_below = "$&offset"
+  let shifted = $level + 0.05
+  alter $level_source dc = $&shifted
+  op
+  let slope = ((i(vz) - i(vwe)) * 1e9 - $offset_below) / 0.1
+  echo "z_offset_per_level_na_v_{$state} = $&slope"
+  alter $level_source dc = $level
+end
+
 * state change with the cell open
 alter vhi dc = $supply
 alter vhib dc = 0
