@@ -5,9 +5,9 @@ COSIM := build/logic/lemwell_cosim.vvp
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlists logic test main signoff clean
+.PHONY: all netlists logic layout test main signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,17 @@ logic: $(COSIM)
 $(COSIM): sim/lemwell_cosim.sv rtl/lemwell_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/conveyor.gds
+
+# magic keeps going after a script error, so the old view is removed first and its absence fails
+build/layout/conveyor.gds: layout/conveyor.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/conveyor.log 2>&1
+	@test -s $@
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
@@ -40,3 +51,25 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# block testbenches at the crossings of the corners, kept out of CI
+CROSSING_BENCHES := bias_tb ctrl_amp_tb cell_switch_tb level_up_tb tia_tb trim_dac_tb comparator_tb comparator_offset conveyor_tb
+CROSSINGS_OUT := build/crossings
+# one nominal run each, so --samples 0 leaves out the mismatch samples of comparator_offset
+CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 2 --out $(CROSSINGS_OUT)/$(1)
+
+.PHONY: crossings
+crossings: netlists
+	$(call CROSSING_SIM,ss_hot) --corner ss_cold --at temp=70
+	$(call CROSSING_SIM,ff_cold) --corner ff_hot --at temp=0
+	$(call CROSSING_SIM,ss_cold_3v6) --corner ss_cold --at vdd=3.6
+	$(call CROSSING_SIM,ff_hot_3v6) --corner ff_hot --at vdd=3.6
+	$(call CROSSING_SIM,ss_rc_low) --corner ss_rc_low
+	$(call CROSSING_SIM,ff_rc_high) --corner ff_rc_high
+
+# picture of the drawn conveyor, with the klayout module of $PYTHON_EXE
+.PHONY: layout-png
+layout-png: doc/conveyor_layout.png
+
+doc/conveyor_layout.png: build/layout/conveyor.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@

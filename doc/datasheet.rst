@@ -77,6 +77,221 @@ On release, the logic calibrates the WE state that WE_SEL does not select, then 
 
 The transimpedance is not trimmed. It follows the res_high_po feedback resistor, and the ``tz`` testbench of the CI run of 2026-12-22 gives about 102 kOhm at tt, 90 kOhm at ff_hot and 113 kOhm at ss_cold. The host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within 0.14 % at every corner in the same run.
 
+Conveyor headroom
+-----------------
+
+Every device in the conveyor's signal path stays in saturation in both WE states at both ends of full scale. The table gives Vds - Vdsat in millivolts at tt, and the least value over tt, ss_cold, ff_hot and the crossings ss at 70 C and ff at 0 C, all at VDDA = 3.0 V. The figures come from the ``conveyor_headroom`` testbench, run by ``signoff sim`` on the schematic on 2026-12-23. In the high state the X-leg cascode MPXQ is a switch, and in the low state the replica and its sinks are switched off. Each first-stage pair idles in the state that uses the other.
+
+The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high state, because VDDA - VWEH leaves them 0.3 V and their overdrive is set by vbp. In the low state the second-stage NMOS (MN5) is the tightest, because its drain is the pass gate, about one gate-source voltage below X.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 21 10 10 10 10 30
+
+   * - Device
+     - Role
+     - high, -10 uA
+     - high, +10 uA
+     - low, -10 uA
+     - low, +10 uA
+     - least (where)
+   * - MPX
+     - X-leg bias
+     - 162
+     - 153
+     - 861
+     - 860
+     - 139 (ss at 70 C, high, +10 uA)
+   * - MPXQ
+     - X-leg cascode
+     - switch
+     - switch
+     - 515
+     - 490
+     - 298 (ff_hot, low, +10 uA)
+   * - MPZ
+     - Z-leg bias
+     - 150
+     - 142
+     - 860
+     - 860
+     - 138 (ff_hot, high, +10 uA)
+   * - MPQ
+     - Z-leg cascode
+     - 1116
+     - 1124
+     - 403
+     - 403
+     - 209 (ff_hot, low, -10 uA)
+   * - MPR
+     - replica
+     - 956
+     - 956
+     - off
+     - off
+     - 827 (ff_hot, high, -10 uA)
+   * - MNR
+     - replica sink
+     - 1492
+     - 1501
+     - off
+     - off
+     - 1407 (ss_cold, high, -10 uA)
+   * - MNY
+     - Z-leg replica sink
+     - 1359
+     - 1359
+     - off
+     - off
+     - 1335 (ss at 70 C, high, -10 uA)
+   * - MPP
+     - pass device
+     - 1668
+     - 1802
+     - 348
+     - 494
+     - 304 (ss_cold, low, -10 uA)
+   * - MM1
+     - mirror input
+     - 227
+     - 341
+     - 222
+     - 329
+     - 201 (ss_cold, low, -10 uA)
+   * - MC1
+     - mirror input cascode
+     - 462
+     - 344
+     - 467
+     - 358
+     - 194 (ff_hot, high, +10 uA)
+   * - MM2
+     - mirror output
+     - 229
+     - 343
+     - 223
+     - 331
+     - 202 (ss_cold, low, -10 uA)
+   * - MC2
+     - mirror output cascode
+     - 1018
+     - 998
+     - 1018
+     - 1002
+     - 931 (ff_hot, high, +10 uA)
+   * - MN1
+     - X buffer NMOS pair
+     - 250
+     - 250
+     - idle
+     - idle
+     - 222 (ss_cold, high, -10 uA)
+   * - MN2
+     - X buffer NMOS pair
+     - 268
+     - 267
+     - idle
+     - idle
+     - 235 (ss_cold, high, +10 uA)
+   * - MP3
+     - NMOS pair load
+     - 1037
+     - 1037
+     - idle
+     - idle
+     - 922 (ff_hot, high, -10 uA)
+   * - MP4
+     - NMOS pair load
+     - 1020
+     - 1020
+     - idle
+     - idle
+     - 896 (ff_hot, high, -10 uA)
+   * - MNT
+     - NMOS pair tail
+     - 1227
+     - 1227
+     - idle
+     - idle
+     - 1199 (ss_cold, high, -10 uA)
+   * - MP1
+     - X buffer PMOS pair
+     - idle
+     - idle
+     - 1481
+     - 1481
+     - 1426 (ff_hot, low, -10 uA)
+   * - MP2
+     - X buffer PMOS pair
+     - idle
+     - idle
+     - 1523
+     - 1524
+     - 1478 (ff_hot, low, -10 uA)
+   * - MN3
+     - PMOS pair load
+     - idle
+     - idle
+     - 791
+     - 791
+     - 713 (ff_hot, low, -10 uA)
+   * - MN4
+     - PMOS pair load
+     - idle
+     - idle
+     - 749
+     - 748
+     - 660 (ff_hot, low, +10 uA)
+   * - MPT
+     - PMOS pair tail
+     - idle
+     - idle
+     - 306
+     - 306
+     - 236 (ss_cold, low, -10 uA)
+   * - MP5
+     - second stage
+     - 1162
+     - 1084
+     - 2535
+     - 2445
+     - 927 (ff_hot, high, +10 uA)
+   * - MN5
+     - second stage
+     - 1511
+     - 1588
+     - 218
+     - 308
+     - 125 (ss_cold, low, -10 uA)
+   * - MPC
+     - mirror cascode bias
+     - 1462
+     - 1462
+     - 1462
+     - 1462
+     - 1402 (ss at 70 C, high, -10 uA)
+   * - MNC
+     - mirror cascode bias
+     - 937
+     - 937
+     - 937
+     - 937
+     - 871 (ff_hot, high, -10 uA)
+   * - MPK
+     - leg cascode bias
+     - 1936
+     - 1936
+     - 1936
+     - 1936
+     - 1895 (ss_cold, high, -10 uA)
+   * - MNK
+     - leg cascode bias
+     - 787
+     - 787
+     - 787
+     - 787
+     - 708 (ff_hot, high, -10 uA)
+
 Readout
 -------
 
