@@ -49,7 +49,7 @@ Pins
      - master bias
    * - OUT
      - analog out
-     - VREF +/- 1.13 V
+     - VREF +/- 1.2 V
      - VREF - Rt x I(WE) into 10 pF and 1 MOhm
    * - CLK
      - digital in
@@ -75,7 +75,7 @@ The cell is open while RST_N is low: the CE switch and the WE force switch are o
 
 On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one, with two clock cycles a bit. During the search the DAC's standing current carries an extra half step, so the stored code rounds. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell, switches the Y level and the code, waits four cycles and closes the cell again. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset, and the host moves VCMD by VWEL - VWEH together with WE_SEL so that the bias does not move.
 
-The transimpedance is not trimmed. It follows the res_high_po feedback resistor, and the ``tz`` testbench of the CI run of 2026-12-22 gives about 102 kOhm at tt, 90 kOhm at ff_hot and 113 kOhm at ss_cold. The host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within 0.14 % at every corner in the same run.
+The transimpedance is not trimmed. It follows the res_high_po feedback resistor, and the ``tz`` testbench of the CI run of 2026-12-22 gives about 102 kOhm at tt, 90 kOhm at ff_hot and 113 kOhm at ss_cold. At the crossings of the corners it runs from 84.6 kOhm (ss at 0 C with the passives low) to 119.9 kOhm (ff at 70 C with the passives high), where full scale at OUT is +/-1.2 V, and the TIA stays on its line there (*Corner crossings*). The host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within 0.14 % at every corner in the same run.
 
 Conveyor headroom
 -----------------

@@ -9,7 +9,7 @@ The first conveyor read -1.6 uA of readout offset in the high state (``conveyor_
 
 Conveyor Z leg in the low state
 -------------------------------
-The Z-leg cascode MPQ sat in triode in the low state (Vds of 33 to 39 mV against a saturation voltage of about 150 mV, ``conveyor_tb`` at tt on the schematic of the first landing). Z is held at VREF = 1.5 V, above X at 1.4 V, so no PMOS cascode between the Z-leg drain and Z can hold that drain at X. The X-leg and Z-leg PMOS then worked at 1.59 V and 1.46 V, which left -90 nA of offset, and the offset moved by 0.46 uA for each volt of VREF and of VWEL. In the high state the replica diode (L = 2 um) and the cascode (L = 1 um) differed in length, which left zc 49 mV above X and -82 nA of offset. The X leg now has its own cascode (MPXQ). In the high state its gate is at VSS, so it acts as a switch, and the Z cascode follows a replica on X as before, now drawn at the cascode's length and current density. In the low state both cascodes take one fixed gate bias (MPK, MNK), so both drains sit near 2 V whatever VREF and VWEL are, and the replica and its matching sink on Z are switched off. ``conveyor_tb`` at tt on 2026-12-23 gives -17 nA (high) and -2.2 nA (low) of offset, and 14 and 9 nA per volt of VREF. Against the selected WE level the low state moves by 6 nA per volt. The high state still moves by 151 nA per volt of VWEH (1,069 before), because its bias PMOS works 0.3 V from VDDA, where its output resistance falls quickly, and the two drains still differ by about 10 mV.
+The Z-leg cascode MPQ sat in triode in the low state (Vds of 33 to 39 mV against a saturation voltage of about 150 mV, ``conveyor_tb`` at tt on the schematic of the first landing). Z is held at VREF = 1.5 V, above X at 1.4 V, so no PMOS cascode between the Z-leg drain and Z can hold that drain at X. The X-leg and Z-leg PMOS then worked at 1.59 V and 1.46 V, which left -90 nA of offset, and the offset moved by 0.46 uA for each volt of VREF and of VWEL. In the high state the replica diode (L = 2 um) and the cascode (L = 1 um) differed in length, which left zc 49 mV above X and -82 nA of offset. The X leg now has its own cascode (MPXQ). In the high state its gate is at VSS, so it acts as a switch, and the Z cascode follows a replica on X as before, now drawn at the cascode's length and current density. In the low state both cascodes take one fixed gate bias (MPK, MNK), so both drains sit near 2 V whatever VREF and VWEL are, and the replica and its matching sink on Z are switched off. ``conveyor_tb`` at tt on 2026-12-23 gives -17 nA (high) and -2.2 nA (low) of offset, and 14 and 9 nA per volt of VREF. Against the selected WE level the low state moves by 6 nA per volt. The high state still moves by 151 nA per volt of VWEH at tt (1,069 before) and by 256 nA per volt at ff and 0 C (``make crossings`` of the same day), because its bias PMOS works 0.3 V from VDDA, where its output resistance falls quickly, and the two drains still differ by about 10 mV.
 
 Conveyor crossover with Ru = 100 Ohm
 ------------------------------------
