@@ -9,12 +9,17 @@ PYTHON := $(VENV)/bin/python
 
 all: netlists logic layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/bench/tia.spice
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
 	@test -s $@
+
+# the TIA as a plain subcircuit, for the conveyor's own configuration, where it is only a load
+build/bench/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 logic: $(COSIM)
 
@@ -26,7 +31,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/conveyor.gds
 
-# magic keeps going after a script error, so the old view is removed first and its absence fails
+# magic exits 0 after a script error, so the old view is removed first and a missing one fails the rule
 build/layout/conveyor.gds: layout/conveyor.tcl
 	@mkdir -p $(@D)
 	@rm -f $@

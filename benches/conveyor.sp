@@ -3,15 +3,8 @@ conveyor alone, X against its WE level at +10 and -10 uA into the TIA
 Vdd vdda 0 {vdd}
 Vbias vbias 0 {vdd}
 
-* bias lines as the bias cell makes them
-Ibn vbias vbn 10u
-Rbn vbn 0 10meg
-Cbn vbn 0 1p
-Xbn vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-Ibp vbp 0 10u
-Rbp vbp vbias 10meg
-Cbp vbp vbias 1p
-Xbp vbp vbp vbias vbias sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
+* bias lines
+.include include/bias_lines.sp
 
 * we levels
 Vweh weh_source 0 {vwe_hi}
@@ -41,6 +34,9 @@ Rout out 0 1meg
 
 Xdut vdda 0 vbn vbp vweh vwel we_hi we_hi_b we_on we_on_b we z x_gate x_gate conveyor
 Xtia vdda 0 vbn vbp vref z out z tia
+
+* the tia schematic as a load, not a block of this configuration
+.include ../build/bench/tia.spice
 
 .control
 set num_threads=1

@@ -174,16 +174,14 @@ N 1580 -270 1580 -200 {}
 N 1580 -200 1580 -160 {}
 N 1580 -200 1760 -200 {}
 C {devices/lab_pin.sym} 1760 -200 0 1 {name=ldrive sig_type=std_logic lab=drive}
-N 1580 -330 1580 -450 {}
-N 1580 -450 1680 -450 {}
-N 1680 -450 1680 -420 {}
-C {devices/lab_wire.sym} 1580 -390 0 0 {name=w59 sig_type=std_logic lab=zh}
-N 1580 -100 1580 -80 {}
-N 1580 -80 1680 -80 {}
-N 1680 -80 1680 -70 {}
-C {devices/lab_wire.sym} 1580 -90 0 0 {name=w60 sig_type=std_logic lab=zl}
-C {devices/lab_pin.sym} 1680 -360 0 1 {name=l61 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1680 -10 0 1 {name=l62 sig_type=std_logic lab=p1}
+N 1580 -330 1580 -360 {}
+N 1580 -360 1680 -360 {}
+C {devices/lab_wire.sym} 1580 -345 0 0 {name=w59 sig_type=std_logic lab=zh}
+N 1580 -100 1580 -10 {}
+N 1580 -10 1680 -10 {}
+C {devices/lab_wire.sym} 1580 -55 0 0 {name=w60 sig_type=std_logic lab=zl}
+C {devices/lab_pin.sym} 1680 -420 0 1 {name=l61 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1680 -70 0 1 {name=l62 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1560 -300 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1600 -130 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {pass device and z mirror} 1840 -480 0 0 0.3 0.3 {}
