@@ -3,7 +3,7 @@ Lemwell datasheet
 
 Lemwell is a three-electrode potentiostat front end for SKY130 that holds the cell bias E = V(WE) - V(RE) from -1.2 V to +2.2 V on a 3.0 V supply and converts the cell current at +/-10 uA full scale. The working electrode is the X terminal of a second-generation current conveyor whose Y input is switched between two bench levels, 2.7 V and 1.4 V (the dynamic analog ground of *Wide Voltage Swing Potentiostat with Dynamic Analog Ground to Expand Electrochemical Potential Windows in Integrated Microsystems*, Section 3). The conveyor's Z output carries the cell current into a TIA held at VREF, so OUT = VREF - Rt x I(WE), with I(WE) positive out of the WE into the cell. A 6-bit trim DAC, a comparator and a successive-approximation search null the readout offset at start-up, once for each WE state.
 
-Every figure on this page was simulated on the schematics (no layout exists yet). The run that made each one is named in the results table of the README.
+The conveyor is drawn and every row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. Each figure on this page names the run that made it, and the README's results table gives the rest.
 
 Pins
 ----
@@ -291,6 +291,15 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - 787
      - 787
      - 708 (ff_hot, high, -10 uA)
+
+Conveyor layout
+---------------
+
+.. image:: conveyor_layout.png
+
+The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 453 x 144 um (65,267 um2). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
+
+The devices stand in four rows around two routing channels. The matched devices are split into equal units and interleaved with a dummy at each end: MPX with MPZ and MM1 with MM2 as ABBAABBA, and MC1 with MC2, MN1 with MN2, MP1 with MP2, MP3 with MP4, MN3 with MN4 and MNR with MNY as ABBA. The Z-leg cascode MPQ is 25 units of the replica's size, placed 12 and 13 on either side of the replica MPR. Each PMOS sits in an n-well tied to its own source, and devices with the same source share one well. The Miller capacitors have their bottom plates on the zero-resistor side (zh, zl) and CY on VSS. The arrays are interleaved in one dimension only, and MPR is one unit off the centre of MPQ.
 
 Readout
 -------
