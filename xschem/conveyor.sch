@@ -24,7 +24,7 @@ T {well on vweh} -60 -212 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -120 0 0 {name=MY2 W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {nmos alone at 1.4 V} -60 -72 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -160 0 0 {name=CY model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {holds y} 160 -170 0 0 0.2 0.2 {}
+T {holds y} 270 -170 0 0 0.2 0.2 {}
 N 20 -230 20 -190 {}
 N 20 -190 20 -150 {}
 N 20 -190 140 -190 {}
@@ -58,10 +58,10 @@ N 580 -230 580 -180 {}
 N 460 -300 540 -300 {}
 N 460 -300 460 -230 {}
 N 460 -230 420 -230 {}
+N 500 -120 500 -70 {}
+C {devices/lab_wire.sym} 500 -95 0 0 {name=w9 sig_type=std_logic lab=ntail}
 N 420 -120 500 -120 {}
 N 500 -120 580 -120 {}
-C {devices/lab_wire.sym} 460 -120 0 0 {name=w9 sig_type=std_logic lab=ntail}
-N 500 -120 500 -70 {}
 N 500 -10 500 30 {}
 C {devices/lab_wire.sym} 500 10 0 0 {name=w10 sig_type=std_logic lab=nsrc}
 N 580 -230 660 -230 {}
@@ -162,13 +162,13 @@ C {devices/lab_pin.sym} 1420 -310 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1420 -80 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -110 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1580 -300 0 0 {name=RZH W=1.41 L=66.7 model=res_high_po spiceprefix=X mult=1}
-T {nulling zero} 1600 -310 0 0 0.2 0.2 {}
+T {nulling zero} 1710 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -390 0 0 {name=CCH model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
-T {miller 8.2 pF, high state} 1700 -400 0 0 0.2 0.2 {}
+T {miller 8.2 pF, high state} 1810 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 -130 2 0 {name=RZL W=1.41 L=66.7 model=res_high_po spiceprefix=X mult=1}
-T {nulling zero} 1600 -140 0 0 0.2 0.2 {}
+T {nulling zero} 1710 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -40 0 0 {name=CCL model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
-T {miller 6 pF, low state} 1700 -50 0 0 0.2 0.2 {}
+T {miller 6 pF, low state} 1810 -50 0 0 0.2 0.2 {}
 N 1420 -200 1580 -200 {}
 N 1580 -270 1580 -200 {}
 N 1580 -200 1580 -160 {}
@@ -345,7 +345,6 @@ C {devices/lab_pin.sym} 3600 -370 0 1 {name=l123 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 3560 -370 0 0 {name=l124 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 3600 -220 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3600 -250 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {vcas} 3500 -300 0 0 0.2 0.2 {}
 T {we switches} 3740 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3860 -360 2 0 {name=MF2 W=40 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {blocks both ways} 3800 -424 0 0 0.2 0.2 {}
