@@ -42,3 +42,7 @@ Every point of the DC sweeps of ``bias_hi`` and ``bias_lo`` at tt needed dynamic
 Trim DAC reference at power-up
 ------------------------------
 In the first ``system`` run at tt, reset was released 14 us after VDDA and the low-state search stored code 3 where the calibration testbench finds 28, so the low-state reading was 0.78 uA (7.8 % FS) high. The DAC reference mirror carries 0.48 uA into the gates of 128 long unit devices and needs about 30 us after power-up to settle, so OUT did not follow the trial codes of the first search. The datasheet now requires RST_N to stay low for 80 us after VDDA, and the system testbench releases it at 80 us. A reference with a faster start would remove the wait, but it would take current from the 5 uA budget.
+
+Unsolved point at the end of the low window
+-------------------------------------------
+In the first whole run with the drawn conveyor (``.ci/run`` of 2026-12-23), ``bias_lo`` at ss_cold, mismatch sample 10, reported -1.38 V where the other samples reached -1.57 V. At -1.39 V dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice's transient fallback ended with 50 uA in the WE, which no DC solution of the held cell allows, so the point read as a miss. The same point solves with reltol = 1e-4 and holds the command within 2.9 mV. The bias benches now run at reltol = 1e-4, and a point whose WE current differs from the commanded 10 uA by more than 1 % ends the run with an error. All 60 bias runs then solved, and ``bias_lo`` reads -1.57 V or lower in every sample.

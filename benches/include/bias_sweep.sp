@@ -6,6 +6,10 @@ Vbreak_tz tz_gate tz_sense 0
 
 .control
 set num_threads=1
+
+* with the default tolerance a cold start near the end of the window can fail gmin and source
+* stepping and end in ngspice's transient fallback, away from the dc solution
+option reltol=1e-4
 save we re weh_source wel_source cmd_source hi_source vwe_meter#branch
 
 * the command moves away from the selected WE level
@@ -33,6 +37,10 @@ while 1
   let ecmd = $level - v(cmd_source)
   let bias = v(we) - v(re)
   let iwe = i(vwe_meter)
+  if abs(iwe - 10u) > 0.1u
+    echo "unsolved operating point: WE current $&iwe at command $command"
+    quit 1
+  end
   set ecmd = "$&ecmd"
   set bias_plus = "$&bias"
   set iwe_plus = "$&iwe"
@@ -40,6 +48,10 @@ while 1
   op
   let bias = v(we) - v(re)
   let iwe = i(vwe_meter)
+  if abs(iwe + 10u) > 0.1u
+    echo "unsolved operating point: WE current $&iwe at command $command"
+    quit 1
+  end
   set bias_minus = "$&bias"
   set iwe_minus = "$&iwe"
   let miss = (abs($bias_plus - $ecmd) gt 0.01) + (abs($bias_minus - $ecmd) gt 0.01)
