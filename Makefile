@@ -52,6 +52,7 @@ main: all $(VENV)/ready
 	$(PYTHON) scripts/plot_system.py build/main build/main/system_tt.png
 
 signoff: all
+	signoff run signoff/conveyor.toml
 	signoff run signoff/lemwell.toml
 
 clean:

@@ -75,7 +75,7 @@ The cell is open while RST_N is low: the CE switch and the WE force switch are o
 
 On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one, with two clock cycles a bit. During the search the DAC's standing current carries an extra half step, so the stored code rounds. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell, switches the Y level and the code, waits four cycles and closes the cell again. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset, and the host moves VCMD by VWEL - VWEH together with WE_SEL so that the bias does not move.
 
-The transimpedance is not trimmed. It follows the res_high_po feedback resistor, and the ``tz`` testbench of the CI run of 2026-12-22 gives about 102 kOhm at tt, 90 kOhm at ff_hot and 113 kOhm at ss_cold. At the crossings of the corners it runs from 84.6 kOhm (ss at 0 C with the passives low) to 119.9 kOhm (ff at 70 C with the passives high), where full scale at OUT is +/-1.2 V, and the TIA stays on its line there (*Corner crossings*). The host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within 0.14 % at every corner in the same run.
+The transimpedance is not trimmed. It follows the res_high_po feedback resistor, and the ``tz`` testbench of the CI run of 2026-12-23 gives about 102 kOhm at tt, 90 kOhm at ff_hot and 113 kOhm at ss_cold. At the crossings of the corners it runs from 84.6 kOhm (ss at 0 C with the passives low) to 119.9 kOhm (ff at 70 C with the passives high), where full scale at OUT is +/-1.2 V, and the TIA stays on its line there (*Corner crossings*). The host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within 0.016 % at every corner in the same run.
 
 Conveyor headroom
 -----------------
@@ -297,7 +297,7 @@ Conveyor layout
 
 .. image:: conveyor_layout.png
 
-The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 453 x 144 um (65,267 um2). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
+The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 453 x 144 um (65,267 um2 in the conveyor configuration of the CI run of 2026-12-23, which also found no DRC error and an LVS match). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
 
 The devices stand in four rows around two routing channels. The matched devices are split into equal units and interleaved with a dummy at each end: MPX with MPZ and MM1 with MM2 as ABBAABBA, and MC1 with MC2, MN1 with MN2, MP1 with MP2, MP3 with MP4, MN3 with MN4 and MNR with MNY as ABBA. The Z-leg cascode MPQ is 25 units of the replica's size, placed 12 and 13 on either side of the replica MPR. Each PMOS sits in an n-well tied to its own source, and devices with the same source share one well. The Miller capacitors have their bottom plates on the zero-resistor side (zh, zl) and CY on VSS. The arrays are interleaved in one dimension only, and MPR is one unit off the centre of MPQ.
 
@@ -306,4 +306,4 @@ Readout
 
 .. image:: system_tt.png
 
-The plot shows the system testbench at tt (``make main`` of 2026-12-22, drawn by ``scripts/plot_system.py``): power-up with VDDA first, the calibration from RST_N to CAL_DONE, and the cell current read at 100 kOhm in the high state and, after a WE_SEL change at 2.36 ms, in the low state. The spikes are the cell closures, where OUT saturates for a few microseconds while the double layer takes up the reconnection. The readings are taken 2 ms after each closure.
+The plot shows the system testbench at tt (``make main`` of 2026-12-23, with the extracted conveyor, drawn by ``scripts/plot_system.py``): power-up with VDDA first, the calibration from RST_N to CAL_DONE, and the cell current read at 100 kOhm in the high state and, after a WE_SEL change at 2.36 ms, in the low state. The spikes are the cell closures, where OUT saturates for a few microseconds while the double layer takes up the reconnection. The readings are taken 2 ms after each closure.

@@ -104,7 +104,7 @@ These cases were found at tt by reading the conveyor netlist and its operating p
      - moderate
      - The cause is the HSPICE compatibility mode of the sign-off, under which ngspice solves every DC point from a cold start. Floating idle nodes are not the cause. The bias benches step to the first miss, 50 mV at a time and then 10 mV, so they report the real reach.
      - ``bias_hi`` and ``bias_lo`` (``reach_v``, ``sweep_points``)
-   * - The comparator's offset sigma (0.81 mV over 30 seeds at tt) was not a row, though the residual budget rests on it.
+   * - The comparator's offset sigma was only estimated from its input pair's area in ``comparator_tb`` (0.80 mV at tt) and was not a row, though the residual budget rests on it.
      - minor
-     - A row of the project's own holds the sigma over 30 samples at every corner to the specification's 2 mV.
+     - A row of the project's own holds the sigma over 30 mismatch samples at every corner to the specification's 2 mV. The CI run of 2026-12-23 gives 0.87, 0.86 and 0.88 mV at tt, ss_cold and ff_hot.
      - ``comparator_offset`` (row ``comparator_offset_sigma``)

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the circuit was built, with its cause and the fix. Where no fix was made the note says so. Every figure here comes from a schematic simulation, and each note names the testbench that gave it: a block testbench run by ``signoff sim`` while the block was designed, the first whole sign-off run of 2026-12-22, or the CI run of the same day that the README reports.
+Each failure met while the circuit was built, with its cause and the fix. Where no fix was made the note says so. Each note names the testbench and the run that gave its figures: a block testbench run by ``signoff sim`` while the block was designed, the first whole sign-off run of 2026-12-22, the CI run of the same day, or the runs of 2026-12-23 that the notes name. Figures of the whole circuit from 2026-12-23 on simulate the extracted conveyor, and all others come from schematic simulations.
 
 Conveyor high-state offset
 --------------------------

@@ -19,38 +19,39 @@ Lemwell is a self-calibrating, wide-swing three-electrode potentiostat IP for SK
                         └─► level_up ─► switches, CAL_DONE
 ```
 
-The pins, the operation and the start-up timing are in the [datasheet](doc/datasheet.rst). The leaf cells are xschem schematics in `xschem/`, the top level is hand-written SPICE in `spice/`, the calibration logic is `rtl/lemwell_logic.sv`, and the testbenches are plain ngspice decks in `benches/`.
+The pins, the operation and the start-up timing are in the [datasheet](doc/datasheet.rst). The leaf cells are xschem schematics in `xschem/`, the conveyor's layout is a Magic script in `layout/`, the top level is hand-written SPICE in `spice/`, the calibration logic is `rtl/lemwell_logic.sv`, and the testbenches are plain ngspice decks in `benches/`.
 
 ## Results
 
-Every figure below was simulated on the schematics with estimated wire loads; no layout exists yet. The figures come from the CI run of 2026-12-22 (`.ci/run` on a clean clone with an empty HOME, which ran `signoff run signoff/lemwell.toml` and wrote `build/signoff/lemwell/report.json`). Its verdict was SIGNOFF OPEN: every row that failed is on the pending list. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). That CI run took 21 minutes on 8 cores (154 CPU minutes).
+The conveyor is drawn (`layout/conveyor.tcl`, 453 × 144 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, which ran `signoff run` on `signoff/conveyor.toml` and `signoff/lemwell.toml`). The conveyor's own configuration ended SIGNOFF PASS, and the main one SIGNOFF OPEN: every row that failed is on the pending list. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). That CI run took 20 minutes on 8 cores (137 CPU minutes of simulation in the main configuration).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt, readout error, both WE states | ≤ 2 % FS | 0.23 | | | schematic |
-| function, readout error, both WE states | ≤ 2 % FS | 0.23 | 0.17 | 0.04 | schematic |
-| bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | ≥ 2.45 | ≥ 2.45 | ≥ 2.45 | schematic |
-| bias_hi_stretch | ≥ 2.4 V | ≥ 2.45 | ≥ 2.45 | ≥ 2.45 | schematic |
-| bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | ≤ −1.45 | ≤ −1.45 | ≤ −1.45 | schematic |
-| cal_residual_hi, offset after calibration | ≤ 100 nA | 21 | 18 | 27 | schematic |
-| cal_residual_lo | ≤ 100 nA | 31 | 16 | 31 | schematic |
-| cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | schematic |
-| tz_match, transimpedance of the two states | ≤ 2 % | 0.10 | 0.14 | 0.08 | schematic |
-| pm_control | ≥ 45° | 91 | 91 | 91 | schematic |
-| pm_conveyor | ≥ 45° | 72 | 82 | 61 | schematic |
-| pm_tia | ≥ 45° | 58 | 65 | 53 | schematic |
-| iq at 3.3 V | ≤ 800 µA | 264 | | | schematic |
+| function_tt, readout error, both WE states | ≤ 2 % FS | 0.04 | | | extracted conveyor |
+| function, readout error, both WE states | ≤ 2 % FS | 0.04 | 0.04 | 0.12 | extracted conveyor |
+| bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | 2.68 | 2.68 | 2.68 | extracted conveyor |
+| bias_hi_stretch | ≥ 2.4 V | 2.68 | 2.68 | 2.68 | extracted conveyor |
+| bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | −1.57 | −1.57 | −1.57 | extracted conveyor |
+| cal_residual_hi, offset after calibration | ≤ 100 nA | 26 | 26 | 26 | extracted conveyor |
+| cal_residual_lo | ≤ 100 nA | 23 | 20 | 24 | extracted conveyor |
+| cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | extracted conveyor |
+| tz_match, transimpedance of the two states | ≤ 2 % | 0.013 | 0.014 | 0.016 | extracted conveyor |
+| pm_control | ≥ 45° | 91 | 91 | 91 | extracted conveyor |
+| pm_conveyor | ≥ 45° | 69 | 70 | 60 | extracted conveyor |
+| pm_tia | ≥ 45° | 59 | 65 | 53 | extracted conveyor |
+| iq at 3.3 V | ≤ 800 µA | 267 | | | extracted conveyor |
+| x_follow, conveyor alone into the TIA, X within its level at ±10 µA | ≤ 10 mV | 1.87 | 1.85 | 1.88 | extracted conveyor |
 | model | ≤ 1 % FS | not built | | | |
 | logic_bench, logic_reset | 0 | not built | | | |
 | flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not built | | | |
 
-The bias sweeps end at 2.45 V and −1.45 V without a miss, so those figures are lower bounds. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design review (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (1.9 mV), two successive readings within 0.2 % FS (0.003 % FS), and the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.04 % FS).
+The bias sweeps step the command until the bias first misses, so 2.68 V and −1.57 V are the real reach, with RE within about 30 mV of VSS and of VDDA at those ends. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design reviews (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (2.1 mV), two successive readings within 0.2 % FS (0.004 % FS), the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.08 % FS), and the comparator's offset sigma over 30 samples within 2 mV (0.88 mV).
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. Design failures met so far are in `doc/failures.rst`.
+Each block testbench was also run once, outside CI, at the crossings that the specification's ranges allow (`make crossings`, recorded in `doc/crossings.rst`), and every block met its criterion there. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. Design failures met so far are in `doc/failures.rst`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`ivlng`), xschem, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with venv. Python packages (pytest, matplotlib) are installed by make into `build/venv`.
+The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`ivlng`), xschem, Magic, Netgen and KLayout (for the conveyor's layout and its checks), the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with venv. Python packages (pytest, matplotlib) are installed by make into `build/venv`.
 
 ## Use
 
@@ -61,6 +62,6 @@ make main    # whole-circuit transient at tt: prints its readings, writes build/
 make test    # builds the netlists and the logic, passes the measurement tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test`, prints the pending list and runs `signoff run signoff/lemwell.toml`. `doc/system_tt.png` in the datasheet is the plot that `make main` writes, made by `scripts/plot_system.py`.
+`make layout` draws the conveyor into `build/layout/conveyor.gds`, and `make layout-png` redraws `doc/conveyor_layout.png` from it. `make crossings` runs the block testbenches at the crossings of the corners. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test` (which also draws the layout), prints the pending list and runs `signoff run` on both configurations in `signoff/`. `doc/system_tt.png` in the datasheet is the plot that `make main` writes, made by `scripts/plot_system.py`.
 
 The figures that the benches write are computed by the `measure` package (bias reach, phase margin, calibration and readout figures, CPU time), which `tests/` checks against synthetic waveforms with known answers.
