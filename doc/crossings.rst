@@ -10,7 +10,7 @@ Running
 
 ``make crossings`` runs ``signoff sim`` on ``benches/crossings.toml`` once for each crossing, with every block testbench, on two cores. The first four crossings take a locked corner and move its temperature or supply with ``--at``. The last two need corners that the specification does not have, so ``benches/crossings.toml`` includes ``signoff/lemwell.toml`` and adds them. It is kept out of ``signoff/`` because CI runs every configuration there. Each crossing writes its runs to its own folder under ``build/crossings``, which ``CROSSINGS_OUT`` moves. The runs are nominal (``--samples 0``), so ``comparator_offset`` gives the systematic offset there.
 
-The figures below come from one run of ``make crossings`` on 2026-12-23. Every figure comes from a schematic simulation, because no layout exists yet.
+The figures below come from one run of ``make crossings`` on 2026-12-23. Every figure comes from a schematic simulation, because the run was made before the conveyor was drawn. Since then the crossings simulate the extracted conveyor, as every configuration that includes the main one does.
 
 Results
 -------
