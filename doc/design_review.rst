@@ -78,7 +78,7 @@ Cases of the second reading
 Findings on the first landing
 -----------------------------
 
-These cases were found at tt by reading the conveyor netlist and its operating points at +10 and -10 uA in both WE states, after the first landing.
+These cases were found at tt by reading the conveyor netlist and its operating points at +10 and -10 uA in both WE states, after the first landing. The figures in this table come from ``conveyor_tb`` and ``conveyor_headroom`` run by ``signoff sim`` on the conveyor's schematic on 2026-12-23, except the comparator's, which come from the CI run of the same day with the extracted conveyor.
 
 .. list-table::
    :header-rows: 1
