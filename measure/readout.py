@@ -7,8 +7,10 @@ from .waves import column, first_rise, read_table, rising_edges, window_mean
 
 FULL_SCALE = 10e-6
 
-# logic schedule, in clock edges after the reset release: two synchroniser edges, then the calibration count
+# logic schedule, in clock edges after the reset release: two synchroniser edges, then the calibration count.
+# the comparator is registered one edge ahead of each decision, so the analog is judged at that edge
 SYNC_EDGES = 2
+COMPARE_LEAD = 1
 FIRST_DECISIONS = (4, 20)
 LAST_DECISIONS = (14, 30)
 RECONNECT = 31
@@ -113,12 +115,12 @@ def calibration(table):
 
     x_error, x_swing = 0.0, 0.0
     for first, last in zip(FIRST_DECISIONS, LAST_DECISIONS):
-        decision = edges[SYNC_EDGES + first] - 20e-9
-        state = state_at(table, decision)
-        figures[f"before_{state}_na"] = (level(table, "vref", decision) - level(table, "out", decision)) / resistances[state] * 1e9
-        target = level(table, "vweh" if state == "hi" else "vwel", decision)
-        x_error = max(x_error, abs(level(table, "x", decision) - target))
-        start, stop = edges[SYNC_EDGES + last - 1], edges[SYNC_EDGES + last]
+        sample = edges[SYNC_EDGES + first - COMPARE_LEAD] - 20e-9
+        state = state_at(table, sample)
+        figures[f"before_{state}_na"] = (level(table, "vref", sample) - level(table, "out", sample)) / resistances[state] * 1e9
+        target = level(table, "vweh" if state == "hi" else "vwel", sample)
+        x_error = max(x_error, abs(level(table, "x", sample) - target))
+        start, stop = edges[SYNC_EDGES + last - COMPARE_LEAD - 1], edges[SYNC_EDGES + last - COMPARE_LEAD]
         inside = [value for moment, value in zip(time, column(table, "x")) if start <= moment <= stop]
         x_swing = max(x_swing, max(inside) - min(inside))
     reconnect = edges[SYNC_EDGES + RECONNECT] - 20e-9

@@ -26,6 +26,7 @@ module lemwell_logic (
     logic       ready;
     logic [1:0] select_sync;
     logic       selected;
+    logic       comp_sampled;
     phase_t     phase;
     logic [5:0] count;
     logic [5:0] code_hi;
@@ -43,6 +44,13 @@ module lemwell_logic (
         else select_sync <= {select_sync[0], we_sel};
     end
     assign selected = select_sync[1];
+
+    // comp is asynchronous and is registered once here, because trim bits that sampled it apart could disagree.
+    // a code set on one edge is sampled on the next and decided on the edge after.
+    always_ff @(posedge clk or negedge ready) begin
+        if (!ready) comp_sampled <= 1'b0;
+        else comp_sampled <= comp;
+    end
 
     // search step within a 12-cycle window: odd steps read the comparator
     function automatic logic [5:0] decide(input logic [5:0] code, input logic [3:0] step, input logic above);
@@ -83,14 +91,14 @@ module lemwell_logic (
                     end
 
                     if (count >= 6'(FIRST_SEARCH) && count < 6'(SECOND_SELECT) && count[0] == 1'b0)
-                        trim <= decide(trim, 4'(count - 6'(FIRST_SEARCH)), comp);
+                        trim <= decide(trim, 4'(count - 6'(FIRST_SEARCH)), comp_sampled);
                     if (count >= 6'(SECOND_SEARCH) && count < 6'(CLOSE_START) && count[0] == 1'b0)
-                        trim <= decide(trim, 4'(count - 6'(SECOND_SEARCH)), comp);
+                        trim <= decide(trim, 4'(count - 6'(SECOND_SEARCH)), comp_sampled);
 
                     // store each result on its last decision
                     if (count == 6'(SECOND_SELECT - 1) || count == 6'(CLOSE_START - 1)) begin
-                        if (we_hi) code_hi <= decide(trim, 4'd11, comp);
-                        else code_lo <= decide(trim, 4'd11, comp);
+                        if (we_hi) code_hi <= decide(trim, 4'd11, comp_sampled);
+                        else code_lo <= decide(trim, 4'd11, comp_sampled);
                     end
 
                     // the extra half step rounds the search and leaves with it

@@ -43,10 +43,11 @@ def grid(stop, resolution=5e-9):
 
 
 def calibration_table(path, rt=100e3, residual_hi=50e-9, residual_lo=-30e-9, done_edge=36, code_hi=21, code_lo=39,
-                      x_offset_hi=0.0, x_offset_lo=0.0):
+                      x_offset_hi=0.0, x_offset_lo=0.0, x_late=0.0, x_late_until=0.0):
     """A start-up search that stores the given codes, then a 5 uA pulse in each state.
 
-    The readout reports iwe + residual, through OUT = VREF - rt * reading.
+    The readout reports iwe + residual, through OUT = VREF - rt * reading. In the high state X also misses its level
+    by x_late until x_late_until seconds after the edge that samples the comparator for the first decision.
     """
     time = grid(108e-6, 10e-9)
     clk = clock(time)
@@ -74,7 +75,8 @@ def calibration_table(path, rt=100e3, residual_hi=50e-9, residual_lo=-30e-9, don
     residual = [residual_hi if h > 0.9 else residual_lo for h in hi]
     vref = [1.5] * len(time)
     out = [v - rt * (i + r) for v, i, r in zip(vref, iwe, residual)]
-    x = [2.7 + x_offset_hi if h > 0.9 else 1.4 + x_offset_lo for h in hi]
+    settled = after[2 + 19] + x_late_until
+    x = [2.7 + x_offset_hi + (x_late if t < settled else 0.0) if h > 0.9 else 1.4 + x_offset_lo for t, h in zip(time, hi)]
     re = [2.2 if t < 70e-6 else 0.9 for t in time]
     ce = [2.21 if t < 70e-6 else 0.91 for t in time]
     columns = {"time": time, "clk": clk, "rst": rst, "done": done, "hi": hi, **bits, "out": out, "vref": vref,

@@ -44,6 +44,12 @@ def test_x_error_is_the_worse_state_in_either_order(tmp_path, offsets):
     assert calibration(table)["x_error_mv"] == pytest.approx(12, abs=0.1)
 
 
+@pytest.mark.parametrize("until, error", [(0.1e-6, 15), (-0.1e-6, 0)])
+def test_x_error_is_read_at_the_comparator_sample(tmp_path, until, error):
+    table = read_table(calibration_table(tmp_path / "cal.txt", x_late=0.015, x_late_until=until))
+    assert calibration(table)["x_error_mv"] == pytest.approx(error, abs=0.1)
+
+
 def test_search_codes_in_search_order(cal):
     assert search_codes(cal) == [("lo", 39), ("hi", 21)]
 
