@@ -16,18 +16,54 @@ def layer_properties():
     return path if os.path.isfile(path) else None
 
 
+def read_layout(source, tool):
+    if not os.path.isfile(source):
+        sys.exit(f"{tool}: no such layout: {source}")
+    layout = db.Layout()
+    try:
+        layout.read(source)
+    except RuntimeError as error:
+        sys.exit(f"{tool}: cannot read {source}: {error}")
+    return layout
+
+
+def open_view(source, top, tool, texts):
+    """A headless view of one cell in the kit's colours, or klayout's own if the kit's file does not load."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true" if texts else "false")
+    index = view.load_layout(source, True)
+    view.cellview(index).cell = view.cellview(index).layout().cell(top.name)
+    properties = layer_properties()
+    if properties:
+        try:
+            view.load_layer_props(properties, index, True)
+        except RuntimeError as error:
+            print(f"{tool}: default colours, {properties} did not load: {error}")
+    return view
+
+
+def save(view, top, target, size, tool):
+    """Writes the view at the layout's own aspect, so the picture has no wide margins."""
+    view.max_hier()
+    view.zoom_fit()
+    box = top.dbbox()
+    scale = min(size[0] / box.width(), size[1] / box.height())
+    width, height = max(200, int(box.width() * scale)), max(200, int(box.height() * scale))
+    os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
+    view.save_image(target, width, height)
+    if not os.path.isfile(target) or os.path.getsize(target) == 0:
+        sys.exit(f"{tool}: no image written to {target}")
+    print(f"{target}: {top.name}, {box.width():.2f} x {box.height():.2f} um, {os.path.getsize(target) // 1024} kB")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png")
     source, target = sys.argv[1], sys.argv[2]
 
-    if not os.path.isfile(source):
-        sys.exit(f"plot_layout: no such layout: {source}")
-    layout = db.Layout()
-    try:
-        layout.read(source)
-    except RuntimeError as error:
-        sys.exit(f"plot_layout: cannot read {source}: {error}")
+    layout = read_layout(source, "plot_layout")
     tops = layout.top_cells()
     if not tops:
         sys.exit(f"plot_layout: {source} holds no cell")
@@ -37,36 +73,7 @@ def main():
     if top.bbox().empty():
         sys.exit(f"plot_layout: {source} draws nothing")
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    index = view.load_layout(source, True)
-    view.cellview(index).cell = view.cellview(index).layout().cell(top.name)
-
-    # kit colours, or klayout's own if the kit's file does not load
-    properties = layer_properties()
-    if properties:
-        try:
-            view.load_layer_props(properties, index, True)
-        except RuntimeError as error:
-            print(f"plot_layout: default colours, {properties} did not load: {error}")
-
-    view.max_hier()
-    view.zoom_fit()
-
-    # keep the aspect of the layout so the picture has no wide margins
-    box = top.dbbox()
-    scale = min(WIDTH / box.width(), HEIGHT / box.height())
-    width = max(200, int(box.width() * scale))
-    height = max(200, int(box.height() * scale))
-
-    folder = os.path.dirname(os.path.abspath(target))
-    os.makedirs(folder, exist_ok=True)
-    view.save_image(target, width, height)
-    if not os.path.isfile(target) or os.path.getsize(target) == 0:
-        sys.exit(f"plot_layout: no image written to {target}")
-    print(f"{target}: {top.name}, {box.width():.2f} x {box.height():.2f} um, {os.path.getsize(target) // 1024} kB")
+    save(open_view(source, top, "plot_layout", texts=True), top, target, (WIDTH, HEIGHT), "plot_layout")
 
 
 if __name__ == "__main__":
