@@ -27,6 +27,11 @@ $(COSIM): sim/lemwell_cosim.sv rtl/lemwell_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# self-checking logic bench and reset test in Icarus
+.PHONY: logic-bench
+logic-bench:
+	bash sim/logic_bench.sh
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/conveyor.gds
@@ -40,7 +45,7 @@ build/layout/conveyor.gds: layout/conveyor.tcl
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib numpy
 	touch $@
 
 test: all $(VENV)/ready
@@ -79,3 +84,53 @@ layout-png: doc/conveyor_layout.png
 
 doc/conveyor_layout.png: build/layout/conveyor.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# control loop margin and bias across the cell range, both WE states, kept out of CI
+RANGE_CORNER := tt
+RANGE_OUT = build/cell_range/$(RANGE_CORNER)
+
+.PHONY: cell-range
+cell-range: netlists layout $(VENV)/ready
+	signoff sim benches/range.toml cell_range_hi cell_range_lo --corner $(RANGE_CORNER) --samples 0 -j 2 --out $(RANGE_OUT)
+	$(PYTHON) scripts/cell_range.py $(RANGE_OUT)/spec/cell_range_hi/$(RANGE_CORNER) $(RANGE_OUT)/spec/cell_range_lo/$(RANGE_CORNER) --table $(RANGE_OUT)/cell_range.rst
+
+# datasheet plots at tt: bias error, loop gain, readout error and noise density
+PLOTS_OUT := build/plots
+
+.PHONY: plots
+plots: netlists layout $(VENV)/ready
+	signoff sim signoff/lemwell.toml bias_hi bias_lo stab_control stab_conveyor stab_tia model --corner tt --samples 0 -j 2 --out $(PLOTS_OUT)
+	$(PYTHON) scripts/plot_bias.py $(PLOTS_OUT)/spec/bias_hi/tt $(PLOTS_OUT)/spec/bias_lo/tt doc/bias_error.png
+	$(PYTHON) scripts/plot_loops.py $(PLOTS_OUT)/spec/stab_control/tt $(PLOTS_OUT)/spec/stab_conveyor/tt $(PLOTS_OUT)/spec/stab_tia/tt doc/loop_gain.png
+	$(PYTHON) scripts/plot_model.py $(PLOTS_OUT)/spec/model/tt doc/readout_error.png doc/noise_density.png
+
+# the model's long records: calibration over 1,000 mismatch draws, linearity, drift from 0 C to 70 C
+RECORDS := build/records
+RECORD_SIM = signoff sim benches/records.toml model_blocks --corner tt -j 2 --out $(RECORDS)/$(1)
+RECORD_PARAMETERS = $(RECORDS)/$(1)/spec/model_blocks/tt*/parameters.json
+
+.PHONY: records
+records: netlists layout $(VENV)/ready
+	$(call RECORD_SIM,mismatch) --samples 30
+	$(call RECORD_SIM,cold) --samples 0 --at temp=0
+	$(call RECORD_SIM,room) --samples 0
+	$(call RECORD_SIM,hot) --samples 0 --at temp=70
+	$(PYTHON) -m model.records draws $(RECORDS)/mismatch/spec/model_blocks/tt_sample_*/parameters.json > $(RECORDS)/draws.txt && cat $(RECORDS)/draws.txt
+	$(PYTHON) -m model.records linearity $(call RECORD_PARAMETERS,room) --table $(RECORDS)/linearity.txt > $(RECORDS)/linearity_summary.txt && cat $(RECORDS)/linearity_summary.txt
+	$(PYTHON) -m model.records drift $(call RECORD_PARAMETERS,cold) $(call RECORD_PARAMETERS,room) $(call RECORD_PARAMETERS,hot) > $(RECORDS)/drift.txt && cat $(RECORDS)/drift.txt
+
+# calibration logic through the kit's OpenROAD flow on sky130hd, with its violations and slack
+FLOW_WORK := build/flow
+FLOW_GDS := $(FLOW_WORK)/results/sky130hd/lemwell_logic/base/6_final.gds
+
+.PHONY: flow flow-png
+flow:
+	flow/run.sh $(FLOW_WORK)
+
+$(FLOW_GDS):
+	flow/run.sh $(FLOW_WORK)
+
+flow-png: doc/logic_layout.png
+
+doc/logic_layout.png: $(FLOW_GDS) scripts/plot_flow.py
+	$(PYTHON_EXE) scripts/plot_flow.py $< $@

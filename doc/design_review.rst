@@ -68,8 +68,8 @@ Cases of the second reading
      - ``stab_control`` (36 cases), ``stab_conveyor`` (38 cases)
    * - No bench checked the readout at both ends of full scale.
      - moderate
-     - ``tz`` reads -10, -5, 0, +5 and +10 uA in both states and holds the ends to the line through +/-5 uA (row ``tz_ends``). The model bench, which is not built yet, must compare readouts at -10, 0 and +10 uA in both states against a linear model whose gain is taken within +/-5 uA.
-     - ``tz`` (row ``tz_ends``), ``model`` on the pending list
+     - ``tz`` reads -10, -5, 0, +5 and +10 uA in both states and holds the ends to the line through +/-5 uA (row ``tz_ends``). The model bench compares the model's readouts at -10, 0 and +10 uA in both states with the transistors', each with its gain taken from its own readings at -5 and +5 uA.
+     - ``tz`` (row ``tz_ends``), ``model`` (row ``model``)
    * - A reading within 150 us of closing the cell sees the double layer settling through Ru.
      - serious
      - The system bench uses Ru = 100 Ohm and waits 2 ms after each closure with CLK stopped, so that ngspice takes long steps.
@@ -108,3 +108,45 @@ These cases were found at tt by reading the conveyor netlist and its operating p
      - minor
      - A row of the project's own holds the sigma over 30 mismatch samples at every corner to the specification's 2 mV. The CI run of 2026-12-23 gives 0.87, 0.86 and 0.88 mV at tt, ss_cold and ff_hot.
      - ``comparator_offset`` (row ``comparator_offset_sigma``)
+
+Cases of the model, logic and flow
+----------------------------------
+
+These cases came up while the model, the logic's own testbenches and the flow were built. The figures come from ``signoff sim`` runs of the benches named, at tt on 2026-12-23, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator output is asynchronous, and the six trim flip-flops and both code stores sampled it directly on the decision edge, so a change near that edge could leave them disagreeing.
+     - serious
+     - The comparator output passes through one register on the edge after the code is set, and the decision uses it on the edge after that. CAL_DONE still comes 36 cycles after the release, and the TIA and comparator now have one cycle to settle (see the failure notes).
+     - ``cal`` (rows ``cal_residual_hi``, ``cal_residual_lo``, ``cal_x_settled``, ``cal_cycles``), ``logic`` (row ``logic_bench``)
+   * - A slip in the trim DAC that leaves a bit dead or misweighted cannot be seen by the calibration rows, because the nominal offset lands on a code that still works.
+     - serious
+     - The model takes the DAC's bit weights from its block run and searches offsets across +/-0.45 uA in each state, the random part of the offset budget. The planted fault of bit 4's gates labelled as bit 3's raises that figure from 16 nA to 494 nA at tt.
+     - ``model`` (row ``model_trim_range``), fault ``trim_dac_bit4_gates``
+   * - Poly resistors can lose their noise in a simulator, which would make the noise estimate read low.
+     - moderate
+     - The model's noise run compares the feedback resistor's output noise with 4kT times the transimpedance. It reads 1.0001 at tt.
+     - ``model`` (row ``tia_rf_noise``)
+   * - A fully-on g5v0d10v5 NMOS switch gives negative noise in ``.noise``, so a density can read low or undefined.
+     - moderate
+     - The noise run uses the sparse solver and fails if any device's density is undefined. No device of the readout read undefined at tt.
+     - ``model``
+   * - In operation the logic opens the cell and switches ``we_hi`` and the code on the same clock edge, so break-before-make rests on the delays through level_up.
+     - moderate
+     - No change. The system bench changes WE_SEL at +0.8 V and its low-state reading meets the function row, but the order of the switches within that edge was not measured.
+     - ``system`` (row ``function``)
+   * - The conveyor's measured loop gain rises back to about 0 dB between 50 and 100 MHz with its phase near -300 degrees in every ``stab_conveyor`` case at tt.
+     - open
+     - Not resolved. Its phase is far from -180 degrees there, and the voltage injection at the large pass gate probably causes it. A double-injection measurement has not been made.
+     - ``stab_conveyor`` (``make plots``, ``doc/loop_gain.png``)
+   * - With a CE-to-RE resistance of 100 kOhm the control loop keeps only 43 to 44 degrees at the ends of the window, and at 1 MOhm and above no case holds.
+     - limit
+     - No change, because the specified cell (1 kOhm) keeps 92 degrees or more. The datasheet states the cell range.
+     - ``make cell-range`` (*Cell range*)

@@ -46,3 +46,15 @@ In the first ``system`` run at tt, reset was released 14 us after VDDA and the l
 Unsolved point at the end of the low window
 -------------------------------------------
 In the first whole run with the drawn conveyor (``.ci/run`` of 2026-12-23), ``bias_lo`` at ss_cold, mismatch sample 10, reported -1.38 V where the other samples reached -1.57 V. At -1.39 V dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice's transient fallback ended with 50 uA in the WE, which no DC solution of the held cell allows, so the point read as a miss. The same point solves with reltol = 1e-4 and holds the command within 2.9 mV. The bias benches now run at reltol = 1e-4, and a point whose WE current differs from the commanded 10 uA by more than 1 % ends the run with an error. All 60 bias runs then solved, and ``bias_lo`` reads -1.57 V or lower in every sample.
+
+Comparator sampled by the trim register
+---------------------------------------
+The comparator output is asynchronous, and each of the six trim flip-flops and both code stores sampled it directly on the decision edge, so a change close to that edge could leave them disagreeing. It now passes through one register one edge before each decision, which leaves the TIA and comparator one cycle to settle instead of two. In ``signoff sim`` of ``cal`` at ss_cold with 10 mismatch samples, the high-state code moved by 1 LSB in 2 samples, because OUT was still up to 0.96 mV from its final level at the new sample edge, and the worst residual stayed at 25.8 nA.
+
+Mismatch draws of the model
+---------------------------
+The first record of 1,000 draws gave an offset sigma of 175 nA before calibration in the high state, where the 30 samples it was drawn from gave 94 nA. The parameters were drawn from their raw covariance, whose entries span about 40 decades (the transimpedance in ohms against currents in amperes), and the decomposition lost the small directions. The draws are now taken in units of each parameter's own spread, which gives 94 nA, and a test holds a small spread beside a large one.
+
+State names in ngspice control loops
+------------------------------------
+The first model bench gave identical figures in both WE states, because ``if $state eq lo`` in the control section never held and the low state was never set. The decks now loop over the numbers 1 and 0 and compare them with ``=``.

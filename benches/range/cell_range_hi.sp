@@ -1,0 +1,7 @@
+cell range, WE high
+
+.include ../include/core_fixture.sp
+.param state=1
+.include cell_range_sweep.sp
+
+.end
