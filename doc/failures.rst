@@ -58,3 +58,7 @@ The first record of 1,000 draws gave an offset sigma of 175 nA before calibratio
 State names in ngspice control loops
 ------------------------------------
 The first model bench gave identical figures in both WE states, because ``if $state eq lo`` in the control section never held and the low state was never set. The decks now loop over the numbers 1 and 0 and compare them with ``=``.
+
+Negative noise at ss_cold
+-------------------------
+In the first whole CI run with the model, the model bench stopped at ss_cold because three parts of its noise run were undefined. They are the thermal noise of the NMOS switches that ``we_hi`` turns fully on in the conveyor's replica and sink legs (the kit's model gives them negative thermal noise there), and the bench had been written to fail on any undefined density. The readout's own density was defined and the other devices' noise summed to within 0.2 % of it. The bench now counts such parts, leaves them out of the block shares, and fails only if the readout's density or the feedback resistor's is undefined.

@@ -53,7 +53,7 @@ The model's bench
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figures are an estimate from ``.noise`` at the operating point of the calibrated readout, not a measurement of the clocked circuit. ``benches/model/noise.sp`` holds the bias cell, the conveyor, the TIA and the trim DAC at mid code, with the bench cell closed in the high state, its resistors noiseless, and RE held where the control loop holds it. The noise of the control loop itself is not included. The input is a current drawn from the WE pin, so the X voltage noise across the cell's admittance is counted as readout noise, as a user would see it. The run uses the sparse solver, because KLU breaks ``.noise``, and the bench fails if any device's density is undefined, which is how a fully-on g5v0d10v5 NMOS switch shows its negative noise. The bench prints the density at 1 Hz and 1 kHz and the RMS in 0.1 Hz to 10 Hz and in 0.1 Hz to 1 kHz, and it checks that the res_high_po feedback resistor makes its thermal noise: the row ``tia_rf_noise`` holds the resistor's output noise power at 100 Hz within 10 % of 4kT times the transimpedance.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise figures are an estimate from ``.noise`` at the operating point of the calibrated readout, not a measurement of the clocked circuit. ``benches/model/noise.sp`` holds the bias cell, the conveyor, the TIA and the trim DAC at mid code, with the bench cell closed in the high state, its resistors noiseless, and RE held where the control loop holds it. The noise of the control loop itself is not included. The input is a current drawn from the WE pin, so the X voltage noise across the cell's admittance is counted as readout noise, as a user would see it. The run uses the sparse solver, because KLU breaks ``.noise``. A fully-on g5v0d10v5 NMOS switch gets negative thermal noise from the kit's model, which the raw file holds as an undefined density. The bench counts such parts (``noise_negative_parts``) and leaves them out of the block shares, and it fails if the readout's own density or the feedback resistor's is undefined. At ss_cold the three NMOS switches that ``we_hi`` turns fully on in the replica and sink legs read so, and at tt and ff_hot none does. In that run the sum of the other devices' noise was within 0.2 % of ngspice's total at every frequency, so the negative parts hardly move the estimate. The bench prints the density at 1 Hz and 1 kHz and the RMS in 0.1 Hz to 10 Hz and in 0.1 Hz to 1 kHz, and it checks that the res_high_po feedback resistor makes its thermal noise: the row ``tia_rf_noise`` holds the resistor's output noise power at 100 Hz within 10 % of 4kT times the transimpedance.
 
 .. image:: noise_density.png
 

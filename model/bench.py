@@ -205,10 +205,14 @@ def noise_figures(path, temperature_c, rt_ohm):
         resistor = [values[:, names.index(f"onoise_r.xtia.xr2.{piece}")] for piece in ("rbody", "rhead")]
     except ValueError as missing:
         raise ModelError(f"the noise file lacks a vector: {missing}") from None
-    if not np.all(np.isfinite(values)):
-        raise ModelError("the noise file holds an undefined density: a device read negative noise")
+    if not all(np.all(np.isfinite(vector)) for vector in (frequency, density, output, *resistor)):
+        raise ModelError("the readout's own noise density or the feedback resistor's is undefined")
+
+    # a fully-on g5v0d10v5 NMOS switch gives negative thermal noise, which the raw file holds as an undefined
+    # density: such parts are counted and left out of the block shares, and the readout total keeps them
+    undefined = [index for index, name in enumerate(names) if name.startswith("onoise") and not np.all(np.isfinite(values[:, index]))]
     gain = output / density
-    shares = {block: np.sqrt(np.sum(values[:, indices] ** 2, axis=1)) / gain
+    shares = {block: np.sqrt(np.nansum(values[:, indices] ** 2, axis=1)) / gain
               for block, indices in device_totals(names).items()}
     boltzmann = 1.380649e-23
     resistor_power = resistor[0] ** 2 + resistor[1] ** 2
@@ -217,6 +221,7 @@ def noise_figures(path, temperature_c, rt_ohm):
         "noise_1khz_pa": float(np.interp(1e3, frequency, density)) * 1e12,
         "noise_10hz_rms_pa": integrated_noise(frequency, density, 0.1, 10) * 1e12,
         "noise_1khz_rms_pa": integrated_noise(frequency, density, 0.1, 1e3) * 1e12,
+        "noise_negative_parts": len(undefined),
         "rf_noise_ratio": float(np.interp(100.0, frequency, resistor_power) / (4 * boltzmann * (temperature_c + 273.15) * rt_ohm)),
     }
     return figures, frequency, density, shares

@@ -234,6 +234,17 @@ def test_a_garbled_or_undefined_noise_file_fails(tmp_path):
         read_raw(tmp_path / "absent.raw")
 
 
+def test_a_switch_with_negative_thermal_noise_is_counted_and_left_out_of_its_block(tmp_path):
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_r.xtia.xr2.rbody", "onoise_r.xtia.xr2.rhead",
+             "onoise.m.xconveyor.x1.msky130_fd_pr__nfet_g5v0d10v5", "onoise.m.xconveyor.x1.msky130_fd_pr__nfet_g5v0d10v5.id",
+             "onoise.m.xconveyor.x2.msky130_fd_pr__nfet_g5v0d10v5"]
+    rows = [[frequency, 1e-12, 1e-7, 4e-8, 0.0, 6e-8, float("nan"), 8e-8] for frequency in (0.1, 1.0, 10.0, 100.0, 1e3)]
+    raw_file(tmp_path / "noise.raw", names, rows)
+    figures, _, _, shares = noise_figures(tmp_path / "noise.raw", 27.0, 100e3)
+    assert figures["noise_negative_parts"] == 1
+    assert shares["xconveyor"][0] == pytest.approx(1e-12)
+
+
 # long records
 
 def test_draws_need_a_spread_and_repeat_with_their_seed():

@@ -51,7 +51,7 @@ Each block testbench was also run once, outside CI, at the crossings that the sp
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`ivlng`), xschem, Magic, Netgen and KLayout (for the conveyor's layout and its checks), the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with venv. Python packages (pytest, matplotlib) are installed by make into `build/venv`.
+The project needs `signoff`, the sign-off command of this workplace. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with the XSPICE d_cosim model and Icarus Verilog 13 (`ivlng`), xschem, Magic, Netgen and KLayout (for the conveyor's layout and its checks), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (its `read_slang` reads the SystemVerilog), the sky130A PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with venv and NumPy, which the model's command bench imports. Python packages for the tests and plots (pytest, matplotlib, NumPy) are installed by make into `build/venv`.
 
 ## Use
 
@@ -59,9 +59,21 @@ On a fresh machine with the tools above, two commands do all the set-up:
 
 ```
 make main    # whole-circuit transient at tt: prints its readings, writes build/main/system_tt.png
-make test    # builds the netlists and the logic, passes the measurement tests
+make test    # builds the netlists, the logic and the layout, passes the project's tests
 ```
 
-`make layout` draws the conveyor into `build/layout/conveyor.gds`, and `make layout-png` redraws `doc/conveyor_layout.png` from it. `make crossings` runs the block testbenches at the crossings of the corners. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test` (which also draws the layout), prints the pending list and runs `signoff run` on both configurations in `signoff/`. `doc/system_tt.png` in the datasheet is the plot that `make main` writes, made by `scripts/plot_system.py`.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test`, prints the pending list and runs `signoff run` on both configurations in `signoff/`. The main configuration holds the specification benches, the model's command bench (`model/bench.py`), the logic's self-checking bench and reset test in Icarus (`sim/logic_bench.sh`) and the OpenROAD flow of the calibration logic on sky130hd (`flow/run.sh`).
 
-The figures that the benches write are computed by the `measure` package (bias reach, phase margin, calibration and readout figures, CPU time), which `tests/` checks against synthetic waveforms with known answers.
+| Target | What it does |
+|---|---|
+| `make layout`, `make layout-png` | draws the conveyor into `build/layout/conveyor.gds`, and its picture `doc/conveyor_layout.png` |
+| `make logic-bench` | the logic's self-checking bench and reset test |
+| `make flow`, `make flow-png` | the calibration logic through the flow, and its picture `doc/logic_layout.png` |
+| `make records` | the model's long records: calibration over 1,000 mismatch draws, linearity in 0.5 µA steps, drift from 0 °C to 70 °C (*Lemwell readout model*) |
+| `make cell-range` | control loop margin and bias across cells from 1 kΩ to 10 MΩ (`doc/cell_range.rst`), `RANGE_CORNER` picks the corner |
+| `make plots` | the datasheet's plots of bias error, loop gain, readout error and noise density at tt |
+| `make crossings` | the block testbenches at the crossings of the corners (`doc/crossings.rst`) |
+
+The datasheet's electrical characteristics are written by `scripts/datasheet_table.py` from a sign-off run, for example `build/venv/bin/python scripts/datasheet_table.py build/signoff/lemwell --run "CI run of DATE"`.
+
+The figures that the benches write are computed by the `measure` package (bias reach, phase margin, calibration and readout figures, flow reports, CPU time) and the `model` package, which `tests/` checks against synthetic inputs with known answers.
