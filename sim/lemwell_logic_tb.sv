@@ -16,19 +16,7 @@ module lemwell_logic_tb;
     logic we_hi, we_on, ce_on, re_on, half, cal_done;
     logic [5:0] trim;
 
-    lemwell_logic dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .we_sel  (we_sel),
-        .comp    (comp),
-        .we_hi   (we_hi),
-        .we_on   (we_on),
-        .ce_on   (ce_on),
-        .re_on   (re_on),
-        .trim    (trim),
-        .half    (half),
-        .cal_done(cal_done)
-    );
+    lemwell_logic dut (.*);
 
     int failures = 0;
     integer seed = 20261;
