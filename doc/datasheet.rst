@@ -3,7 +3,25 @@ Lemwell datasheet
 
 Lemwell is a three-electrode potentiostat front end for SKY130 that holds the cell bias E = V(WE) - V(RE) from -1.2 V to +2.2 V on a 3.0 V supply and converts the cell current at +/-10 uA full scale. The working electrode is the X terminal of a second-generation current conveyor whose Y input is switched between two bench levels, 2.7 V and 1.4 V (the dynamic analog ground of *Wide Voltage Swing Potentiostat with Dynamic Analog Ground to Expand Electrochemical Potential Windows in Integrated Microsystems*, Section 3). The conveyor's Z output carries the cell current into a TIA held at VREF, so OUT = VREF - Rt x I(WE), with I(WE) positive out of the WE into the cell. A 6-bit trim DAC, a comparator and a successive-approximation search null the readout offset at start-up, once for each WE state.
 
-The conveyor is drawn and every row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. Each figure on this page names the run that made it, and the README's results table gives the rest.
+.. code-block:: text
+
+     VCMD ──►┌──────────┐  ┌─────────────┐
+             │ ctrl_amp ├─►│ cell_switch ├──► CE ─┐
+     RE ◄────┤ (−)      │◄─┤ park / sense│◄── RE ◄┤  cell
+             └──────────┘  └─────────────┘        │  CE─1k─RE─Ru─┬─2.6µF─┬─WE
+     VWEH 2.7 ─┐          ┌──────────────┐        │              └─1MΩ───┘
+     VWEL 1.4 ─┴─ Y sel ─►│   conveyor   │ X ◄────┘ WE
+                   we_hi ►│   (CCII)     │ Z ──┬──►┌─────┐
+                   we_on ►│              │     │   │ TIA ├──┬──► OUT = VREF − Rt·I(WE)
+                          └──────────────┘     │   └─────┘  │
+                          ┌──────────┐         │            │
+             trim, half ─►│ trim_dac ├─────────┘   ┌────────▼───┐
+                          └──────────┘             │ comparator │◄── VREF
+     CLK RST_N WE_SEL ───► logic (SAR, Icarus) ◄───┴────────────┘
+                           └─► level_up ─► switches, CAL_DONE
+
+The conveyor is drawn and every row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads. Each figure on this page names the run that made it.
+
 
 Pins
 ----
@@ -73,9 +91,321 @@ Operation
 
 The cell is open while RST_N is low: the CE switch and the WE force switch are off, the control amplifier follows VCMD, and the conveyor senses X on its own side of the WE switch. RST_N must stay low until VDDA, VDDD and IBIAS are up and for 80 us after VDDA, because the trim DAC's reference takes about 30 us to settle from power-up. The system testbench releases RST_N 79 us after VDDA reaches its level.
 
-On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one, with two clock cycles a bit. During the search the DAC's standing current carries an extra half step, so the stored code rounds. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell, switches the Y level and the code, waits four cycles and closes the cell again. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset, and the host moves VCMD by VWEL - VWEH together with WE_SEL so that the bias does not move.
+On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one. For each bit it sets the trial code on one clock edge, registers the comparator output on the next and decides on the edge after, so a bit takes two cycles and the TIA and comparator have one cycle to settle. The comparator output is asynchronous and passes through that one register before any decision. During the search the trim DAC carries an extra half step (the logic's ``half`` output), so the stored code rounds to the nearest step. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell, switches the Y level and the code, waits four cycles and closes the cell again. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset, and the host moves VCMD by VWEL - VWEH together with WE_SEL so that the bias does not move.
 
-The transimpedance is not trimmed. It follows the res_high_po feedback resistor, and the ``tz`` testbench of the CI run of 2026-12-23 gives about 102 kOhm at tt, 90 kOhm at ff_hot and 113 kOhm at ss_cold. At the crossings of the corners it runs from 84.6 kOhm (ss at 0 C with the passives low) to 119.9 kOhm (ff at 70 C with the passives high), where full scale at OUT is +/-1.2 V, and the TIA stays on its line there (*Corner crossings*). The host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within 0.016 % at every corner in the same run.
+.. list-table:: Start-up timing, 1 MHz clock
+   :header-rows: 1
+
+   * - Step
+     - Clock edges after the release
+   * - reset release synchronised
+     - 1 and 2
+   * - unselected WE state, mid code and half step set, cell open
+     - 3
+   * - first search: comparator registered on the even edges, a bit decided on each odd one
+     - 6 to 17
+   * - selected WE state and mid code set, X settles
+     - 18 to 21
+   * - second search
+     - 22 to 33
+   * - WE force switch, CE switch and RE sense closed in turn, CAL_DONE with the last
+     - 34 to 36
+
+The transimpedance Rt is not trimmed. It follows the res_high_po feedback resistor, and the host calibrates the gain once against a known current. The two WE states share the conveyor mirror, the Z leg and the TIA, so their transimpedances agree within the row tz_match below.
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``scripts/datasheet_table.py`` from the sign-off run named in its last column (``spec/values.csv`` and ``report.json`` of ``signoff run signoff/lemwell.toml``) and the rows of ``signoff/lemwell.toml`` and the limits file that it includes. Each value is the worst of the corner's runs: the largest under an upper limit, the smallest over a lower one, and for mismatch rows the worst of the samples unless the row names a statistic. All corners are at VDDA = 3.0 V: tt at 27 C, ss_cold (ss, 0 C, passives high) and ff_hot (ff, 70 C, passives low). The source column says whether the figure comes from the transistors (the drawn conveyor from its extracted netlist, the other blocks from their schematics with estimated wire loads), from the model compared with the transistors, from the RTL, or from the flow. A row that a corner does not run is left blank there.
+
+.. electrical characteristics, generated by scripts/datasheet_table.py: do not edit by hand
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+   * - function_tt: whole circuit from power-up with its logic, both WE states: current read, scaled by one transimpedance taken from a known current in the high state, against the current that the commanded bias drives through the bench cell
+     - nominal
+     - ≤ 2 % FS
+     - 0.0408
+     -
+     -
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - function: whole circuit from power-up with its logic, both WE states: current read, scaled by one transimpedance taken from a known current in the high state, against the current that the commanded bias drives through the bench cell
+     - nominal
+     - ≤ 2 % FS
+     - 0.0408
+     - 0.0448
+     - 0.125
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - bias_hi: highest bias with the WE at 2.7 V that holds the command within 10 mV at +10 uA and -10 uA
+     - worst of 10 samples
+     - ≥ 2.2 V
+     - 2.68
+     - 2.68
+     - 2.68
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - bias_hi_stretch: stretch goal for the highest bias with the WE at 2.7 V
+     - nominal
+     - ≥ 2.4 V (stretch)
+     - 2.68
+     - 2.68
+     - 2.68
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - bias_lo: lowest bias with the WE at 1.4 V that holds the command within 10 mV at +10 uA and -10 uA
+     - worst of 10 samples
+     - ≤ -1.2 V
+     - -1.57
+     - -1.57
+     - -1.57
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - cal_residual_hi: readout offset magnitude with the WE at 2.7 V after the start-up calibration
+     - worst of 10 samples
+     - ≤ 100 nA
+     - 25.8
+     - 25.8
+     - 25.8
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - cal_residual_lo: readout offset magnitude with the WE at 1.4 V after the start-up calibration
+     - worst of 10 samples
+     - ≤ 100 nA
+     - 25.8
+     - 19.8
+     - 24
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - cal_cycles: 1 MHz clock cycles from reset release to the end of the calibration of both states
+     - worst of 10 samples
+     - ≤ 40 cycles
+     - 36
+     - 36
+     - 36
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - tz_match: difference between the transimpedances of the two WE states
+     - worst of 10 samples
+     - ≤ 2 %
+     - 0.0129
+     - 0.0144
+     - 0.0159
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - pm_control: worst phase margin of the control loop over Ru of 100 Ohm and 1 kOhm, both WE states and the bias window
+     - nominal
+     - ≥ 45 deg
+     - 91
+     - 90.9
+     - 91.3
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - pm_conveyor: worst phase margin of the conveyor loop over Ru of 100 Ohm and 1 kOhm, both WE states and the bias window
+     - nominal
+     - ≥ 45 deg
+     - 69.3
+     - 70.5
+     - 60.2
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - pm_tia: worst phase margin of the TIA loop with the conveyor output and its loads
+     - nominal
+     - ≥ 45 deg
+     - 58.5
+     - 64.6
+     - 53.4
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - iq: quiescent current of both supplies after calibration, clock running
+     - vdd = 3.3
+     - ≤ 800 uA
+     - 267
+     -
+     -
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - model: worst difference between the model's current readout and the transistors'
+     - nominal
+     - ≤ 1 % FS
+     - 0.00905
+     - 0.00909
+     - 0.00948
+     - model against transistors
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - logic_bench: failed checks of the self-checking logic bench
+     - nominal
+     - ≤ 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - logic_reset: outputs unknown after reset in Icarus
+     - nominal
+     - ≤ 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - flow_violations: routing, DRC and antenna violations and unrouted nets left by the flow
+     - nominal
+     - ≤ 0
+     - 0
+     -
+     -
+     - OpenROAD flow, sky130hd
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - flow_setup: worst setup slack at the slow corner with a 5% derate
+     - nominal
+     - ≥ 0 ns
+     - 798
+     -
+     -
+     - OpenROAD flow, sky130hd
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - flow_hold: worst hold slack at the fast corner with a 5% derate
+     - nominal
+     - ≥ 0 ns
+     - 0.107
+     -
+     -
+     - OpenROAD flow, sky130hd
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - cal_precharge_codes: trim codes with the double layer charged to +2.2 V and to -1.2 V at the reset release, against an uncharged run
+     - nominal
+     - ≤ 1 LSB
+     - 0
+     - 0
+     - 0
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - cal_precharge_rails: RE and CE stay between VSS and VDDA from the reset release on, in the charged and uncharged runs
+     - nominal
+     - ≥ 0 V
+     - 0.48
+     - 0.48
+     - 0.473
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - cal_x_settled: X against its WE level at the first decision of each search and at the reconnection
+     - worst of 10 samples
+     - ≤ 10 mV
+     - 1.99
+     - 2.07
+     - 1.9
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - system_drift: two successive readings in each WE state, 2 ms after the cell closes
+     - nominal
+     - ≤ 0.2 % FS
+     - 0.00297
+     - 0.00143
+     - 0.00369
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - tz_ends: readout at -10 and +10 uA in both WE states against the line through -5 and +5 uA
+     - worst of 10 samples
+     - ≤ 0.5 % FS
+     - 0.0728
+     - 0.0776
+     - 0.0685
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - comparator_offset_sigma: input offset of the comparator with its bias cell, VREF through 1 kOhm, spread over the mismatch samples
+     - sigma of 30 samples
+     - ≤ 2 mV
+     - 0.867
+     - 0.86
+     - 0.88
+     - transistors, conveyor extracted
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - model_trim_range: worst offset after the model's search with the Z offset of each state moved across +/-0.45 uA, the random part of the offset budget, on the block parameters of the same run
+     - nominal
+     - ≤ 100 nA
+     - 16.1
+     - 16.5
+     - 16.4
+     - model against transistors
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+   * - tia_rf_noise: output noise power of the res_high_po feedback resistor at 100 Hz against 4kT times the transimpedance, in the model's noise run
+     - nominal
+     - ≥ 0.9, ≤ 1.1
+     - 1
+     - 1
+     - 1
+     - model against transistors
+     - CI run of 2026-12-23, commit 97553f3, SIGNOFF PASS
+
+.. end of the generated electrical characteristics
+
+Offsets and calibration
+-----------------------
+
+The calibration testbench (``cal``) releases reset with the cell open and reads the readout offset at the mid code, before the search, and after both searches. Over its ten mismatch samples at each corner in the CI run of 2026-12-23 (commit 97553f3), the offset before calibration reached 191 nA (tt), 209 nA (ss_cold) and 180 nA (ff_hot) in the high state and 205, 216 and 190 nA in the low state. After calibration the worst magnitude was 25.8 nA in either state at every corner, against the specification's 100 nA (rows cal_residual_hi and cal_residual_lo).
+
+The model's record of 1,000 draws of its parameters, with the spread of 30 mismatch samples of its block runs at tt, gives an offset before calibration of 94 nA sigma in each state and after it 12 nA sigma, with a worst of 39 nA and no draw over 100 nA (*Lemwell readout model*, Long records).
+
+Transimpedance and drift
+------------------------
+
+The ``tz`` testbench of the CI run of 2026-12-23 (commit 97553f3) gives a transimpedance of 101.2 to 102.0 kOhm at tt, 112.4 to 113.4 kOhm at ss_cold and 89.3 to 90.1 kOhm at ff_hot over its mismatch samples, the same in both WE states within the row tz_match. The readings at +/-10 uA lie within 0.08 % FS of the line through +/-5 uA (row tz_ends).
+
+After one calibration at 27 C, the model's drift record at tt moves the transimpedance by -1.28 % at 0 C and +2.40 % at 70 C, the res_high_po temperature coefficient, and the offsets by less than 9 nA (*Lemwell readout model*, Long records). The function rows take their transimpedance in the same run and temperature, so they do not see this drift, and the host must calibrate the gain at the temperature of use.
+
+Readout error
+-------------
+
+.. image:: readout_error.png
+
+The plot gives the readout error after calibration against the WE current, with the gain taken from the readings at -5 and +5 uA: the model over the full scale in 0.5 uA steps and the transistors at five points, from one run of the model bench at tt (``scripts/plot_model.py``). The error is almost all the offset left at zero current. The model's linearity record gives 0.004 % FS of non-linearity over the full scale.
+
+Noise
+-----
+
+.. image:: noise_density.png
+
+The noise is an estimate from ``.noise`` at the operating point of the calibrated readout, because ngspice has no periodic noise analysis and its devices are silent in a transient. The input is a current drawn from the WE pin with the bench cell closed, so the X voltage noise across the double layer counts as readout noise. At tt the input-referred density is 118 pA/rtHz at 1 Hz and 560 pA/rtHz at 1 kHz, and the RMS is 0.30 nA from 0.1 Hz to 10 Hz and 15.9 nA from 0.1 Hz to 1 kHz (model bench, ``signoff sim signoff/lemwell.toml model --corner tt`` of 2026-12-23). The conveyor dominates at every frequency. The control loop's own noise is not included.
+
+Supply current
+--------------
+
+The row iq gives the quiescent current of both supplies at 3.3 V, typical, after calibration with the clock running, taken from a transient because a failed operating point would leave the latches unknown.
+
+Bias window
+-----------
+
+.. image:: bias_error.png
+
+The bias rows step the command until the bias first misses 10 mV at +10 uA or -10 uA, so the figures are the real reach. The plot gives the bias error against the command near each end of the window at tt (``make plots`` of 2026-12-23, ``scripts/plot_bias.py``). Inside the window the error stays within 0.21 mV (*Cell range*).
+
+Output range
+------------
+
+OUT swings VREF - Rt x I(WE) into 10 pF and 1 MOhm. In the ``tz`` testbench of the CI run of 2026-12-23 (commit 97553f3), OUT at +/-10 uA spans 0.47 to 2.53 V at tt, 0.35 to 2.65 V at ss_cold and 0.59 to 2.41 V at ff_hot. At the crossings of the corners Rt runs from 84.6 kOhm (ss at 0 C with the passives low) to 119.9 kOhm (ff at 70 C with the passives high), so full scale at OUT is +/-1.2 V, and the TIA stays on its line there (*Corner crossings*).
+
+Cell range
+----------
+
+With the specification's double layer and Ru of 100 Ohm, the control loop holds the bias with 80 degrees of margin or more for a CE-to-RE resistance up to 10 kOhm, at every bias and at +/-10 uA. At 100 kOhm it holds only with RE near mid-supply, and at 1 MOhm and above no case holds, because CE would leave the rails and the margin falls to 5 to 20 degrees. With 1 kOhm from CE to RE, every Ru from 1 kOhm to 10 MOhm holds with 56 degrees or more. The full record, failures included, is in *Cell range* (``make cell-range`` of 2026-12-23 at tt, ss_cold and ff_hot).
+
+Loop stability
+--------------
+
+.. image:: loop_gain.png
+
+The plot gives the loop gain of the control, conveyor and TIA loops at tt, each in its case of least margin, from the stability testbenches (``make plots`` of 2026-12-23, ``scripts/plot_loops.py``). The conveyor's measured loop gain rises back to about 0 dB between 50 and 100 MHz with its phase near -300 degrees. The voltage injection at the large pass gate probably causes it, and no double-injection measurement has been made to confirm that.
 
 Conveyor headroom
 -----------------
@@ -292,14 +622,23 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - 787
      - 708 (ff_hot, high, -10 uA)
 
-Conveyor layout
----------------
+Corner crossings
+----------------
+
+Each block testbench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 70 C, ff at 0 C, ss_cold and ff_hot at VDDA = 3.6 V, and ss and ff with the passives moved against the transistors. Every block met its criterion there (*Corner crossings*, ``make crossings`` of 2026-12-23, run before the conveyor was drawn).
+
+Layout
+------
 
 .. image:: conveyor_layout.png
 
-The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 453 x 144 um (65,267 um2 in the conveyor configuration of the CI run of 2026-12-23, which also found no DRC error and an LVS match). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
+The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 453 x 144 um (65,267 um2 in the conveyor configuration of the CI run of 2026-12-23 at commit 97553f3, which also found no DRC error and an LVS match). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
 
 The devices stand in four rows around two routing channels. The matched devices are split into equal units and interleaved with a dummy at each end: MPX with MPZ and MM1 with MM2 as ABBAABBA, and MC1 with MC2, MN1 with MN2, MP1 with MP2, MP3 with MP4, MN3 with MN4 and MNR with MNY as ABBA. The Z-leg cascode MPQ is 25 units of the replica's size, placed 12 and 13 on either side of the replica MPR. Each PMOS sits in an n-well tied to its own source, and devices with the same source share one well. The Miller capacitors have their bottom plates on the zero-resistor side (zh, zl) and CY on VSS. The arrays are interleaved in one dimension only, and MPR is one unit off the centre of MPQ.
+
+.. image:: logic_layout.png
+
+The calibration logic goes through the kit's OpenROAD flow on sky130hd by ``flow/run.sh`` (``make flow``): 205 cells, 39 of them flip-flops, on a die of 110 x 110 um, with the slow and fast Liberty and a 5 % derate. The picture shows its routing layers (``make flow-png``, ``scripts/plot_flow.py``).
 
 Readout
 -------

@@ -136,7 +136,7 @@ These cases came up while the model, the logic's own testbenches and the flow we
      - ``model`` (row ``tia_rf_noise``)
    * - A fully-on g5v0d10v5 NMOS switch gives negative noise in ``.noise``, so a density can read low or undefined.
      - moderate
-     - The noise run uses the sparse solver, counts the parts whose density is undefined and leaves them out of the block shares, and fails if the readout's own density is undefined. At ss_cold the three NMOS switches that ``we_hi`` turns fully on read so, and the other devices' noise still sums to within 0.2 % of the total (CI run of 2026-12-23).
+     - The noise run uses the sparse solver, counts the parts whose density is undefined and leaves them out of the block shares, and fails if the readout's own density is undefined. At ss_cold the three NMOS switches that ``we_hi`` turns fully on read so, and the other devices' noise still sums to within 0.2 % of the total (CI run of 2026-12-23, commit 7cc8ca3, and the run of the same day at commit 97553f3, which counted them).
      - ``model``
    * - In operation the logic opens the cell and switches ``we_hi`` and the code on the same clock edge, so break-before-make rests on the delays through level_up.
      - moderate

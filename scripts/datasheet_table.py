@@ -104,7 +104,7 @@ def table(rows, values, run):
                 cells.append("not measured")
         bench = row["figure"].split(".")[0]
         lines += [f"   * - {row['name']}: {row['about']}", f"     - {conditions(row)}", f"     - {limit_text(row)}",
-                  *[f"     - {cell}" for cell in cells], f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}", f"     - {run}"]
+                  *[f"     - {cell}".rstrip() for cell in cells], f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}", f"     - {run}"]
     return "\n".join(lines + ["", END])
 
 
@@ -128,7 +128,7 @@ def main(argv=None):
         report = json.loads((Path(args.report) / "report.json").read_text())
         if "verdict" not in report:
             raise TableError("the report has no verdict")
-        block = table(rows_of(args.config), read_values(Path(args.report) / "spec" / "values.csv"), f"{args.run}, {report['verdict']}")
+        block = table(rows_of(args.config), read_values(Path(args.report) / "spec" / "values.csv"), f"{args.run}, SIGNOFF {report['verdict']}")
         replace_block(args.datasheet, block)
     except (OSError, json.JSONDecodeError, TableError) as problem:
         print(f"datasheet_table: {problem}", file=sys.stderr)

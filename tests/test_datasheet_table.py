@@ -89,6 +89,6 @@ def test_main_replaces_only_the_generated_block(tmp_path):
     sheet.write_text(f"Title\n\n{START}\nold\n{END}\n\nafter\n")
     assert main([str(report), "--config", str(config), "--run", "CI run", "--datasheet", str(sheet)]) == 0
     text = sheet.read_text()
-    assert "\nold\n" not in text and "- 52" in text and text.endswith("after\n") and "CI run, OPEN" in text
+    assert "\nold\n" not in text and "- 52" in text and text.endswith("after\n") and "CI run, SIGNOFF OPEN" in text
     (report / "report.json").write_text("{}")
     assert main([str(report), "--config", str(config), "--run", "CI run", "--datasheet", str(sheet)]) == 1

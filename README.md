@@ -23,31 +23,31 @@ The pins, the operation and the start-up timing are in the [datasheet](doc/datas
 
 ## Results
 
-The conveyor is drawn (`layout/conveyor.tcl`, 453 × 144 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, which ran `signoff run` on `signoff/conveyor.toml` and `signoff/lemwell.toml`). The conveyor's own configuration ended SIGNOFF PASS, and the main one SIGNOFF OPEN: every row that failed is on the pending list. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). That CI run took 20 minutes on 8 cores (137 CPU minutes of simulation in the main configuration).
+The conveyor is drawn (`layout/conveyor.tcl`, 453 × 144 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The figures come from the CI run of 2026-12-23 at commit 97553f3 (`.ci/run` on a clean clone with an empty HOME, which ran `signoff run` on `signoff/conveyor.toml` and `signoff/lemwell.toml`). Both configurations ended SIGNOFF PASS, with every row met and the four planted faults caught, and the pending list is empty. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). That CI run took 24 minutes on 8 cores, of which the main configuration's rows took 22 minutes (158 CPU minutes of ngspice decks, plus the model bench, the logic benches and a 95 s flow). The [datasheet](doc/datasheet.rst) holds the same figures in its electrical characteristics, written by `scripts/datasheet_table.py` from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt, readout error, both WE states | ≤ 2 % FS | 0.04 | | | extracted conveyor |
-| function, readout error, both WE states | ≤ 2 % FS | 0.04 | 0.04 | 0.12 | extracted conveyor |
-| bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | 2.68 | 2.68 | 2.68 | extracted conveyor |
-| bias_hi_stretch | ≥ 2.4 V | 2.68 | 2.68 | 2.68 | extracted conveyor |
-| bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | −1.57 | −1.57 | −1.57 | extracted conveyor |
-| cal_residual_hi, offset after calibration | ≤ 100 nA | 26 | 26 | 26 | extracted conveyor |
-| cal_residual_lo | ≤ 100 nA | 23 | 20 | 24 | extracted conveyor |
-| cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | extracted conveyor |
-| tz_match, transimpedance of the two states | ≤ 2 % | 0.013 | 0.014 | 0.016 | extracted conveyor |
-| pm_control | ≥ 45° | 91 | 91 | 91 | extracted conveyor |
-| pm_conveyor | ≥ 45° | 69 | 70 | 60 | extracted conveyor |
-| pm_tia | ≥ 45° | 59 | 65 | 53 | extracted conveyor |
-| iq at 3.3 V | ≤ 800 µA | 267 | | | extracted conveyor |
-| x_follow, conveyor alone into the TIA, X within its level at ±10 µA | ≤ 10 mV | 1.87 | 1.85 | 1.88 | extracted conveyor |
-| model | ≤ 1 % FS | not built | | | |
-| logic_bench, logic_reset | 0 | not built | | | |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | not built | | | |
+| function_tt, readout error, both WE states | ≤ 2 % FS | 0.04 | | | transistors |
+| function, readout error, both WE states | ≤ 2 % FS | 0.04 | 0.04 | 0.12 | transistors |
+| bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | 2.68 | 2.68 | 2.68 | transistors |
+| bias_hi_stretch | ≥ 2.4 V | 2.68 | 2.68 | 2.68 | transistors |
+| bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | −1.57 | −1.57 | −1.57 | transistors |
+| cal_residual_hi, offset after calibration | ≤ 100 nA | 26 | 26 | 26 | transistors |
+| cal_residual_lo | ≤ 100 nA | 26 | 20 | 24 | transistors |
+| cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | transistors and RTL |
+| tz_match, transimpedance of the two states | ≤ 2 % | 0.013 | 0.014 | 0.016 | transistors |
+| pm_control | ≥ 45° | 91 | 91 | 91 | transistors |
+| pm_conveyor | ≥ 45° | 69 | 70 | 60 | transistors |
+| pm_tia | ≥ 45° | 59 | 65 | 53 | transistors |
+| iq at 3.3 V | ≤ 800 µA | 267 | | | transistors |
+| model, model against transistors at −10, 0, +10 µA | ≤ 1 % FS | 0.009 | 0.009 | 0.009 | model and transistors |
+| logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | 0, 798 ns, 0.107 ns | | | OpenROAD flow, sky130hd |
+| x_follow, conveyor alone into the TIA, X within its level at ±10 µA | ≤ 10 mV | 1.87 | 1.85 | 1.88 | transistors |
 
-The bias sweeps step the command until the bias first misses, so 2.68 V and −1.57 V are the real reach, with RE within about 30 mV of VSS and of VDDA at those ends. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design reviews (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (2.1 mV), two successive readings within 0.2 % FS (0.004 % FS), the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.08 % FS), and the comparator's offset sigma over 30 samples within 2 mV (0.88 mV).
+The transistor rows simulate the drawn conveyor from its extracted netlist. The bias sweeps step the command until the bias first misses, so 2.68 V and −1.57 V are the real reach. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design reviews (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (2.1 mV), two successive readings within 0.2 % FS (0.004 % FS), the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.08 % FS), the comparator's offset sigma over 30 samples within 2 mV (0.88 mV), the model's worst offset after its search with the offset moved across ±0.45 µA within 100 nA (16.5 nA), and the feedback resistor's noise within 10 % of 4kT/R (1.00).
 
-Each block testbench was also run once, outside CI, at the crossings that the specification's ranges allow (`make crossings`, recorded in `doc/crossings.rst`), and every block met its criterion there. What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. Design failures met so far are in `doc/failures.rst`.
+The readout model and its long records (calibration over 1,000 mismatch draws, linearity and drift over temperature) are described in `doc/model.rst`, and the cell range that the control loop drives in `doc/cell_range.rst`. Each block testbench was also run once, outside CI, at the crossings that the specification's ranges allow (`make crossings`, recorded in `doc/crossings.rst`), and every block met its criterion there. What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints, and that list is now empty. Design failures met so far are in `doc/failures.rst`.
 
 ## Tools
 
