@@ -625,7 +625,74 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
 Corner crossings
 ----------------
 
-Each block testbench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 70 C, ff at 0 C, ss_cold and ff_hot at VDDA = 3.6 V, and ss and ff with the passives moved against the transistors. Every block met its criterion there (*Corner crossings*, ``make crossings`` of 2026-12-23, run before the conveyor was drawn).
+Each block testbench was run once, outside CI, at the crossings that the specification's ranges allow: ss at 70 C (ss_hot), ff at 0 C (ff_cold), ss_cold and ff_hot at VDDA = 3.6 V, and ss at 0 C with the passives low and ff at 70 C with them high (ss_rc_low, ff_rc_high). Every block met its criterion at every crossing (*Corner crossings*, which gives each figure and criterion, ``make crossings`` of 2026-12-23, run on the schematics before the conveyor was drawn).
+
+.. list-table:: Block testbenches at the crossings
+   :header-rows: 1
+
+   * - Testbench
+     - ss_hot
+     - ff_cold
+     - ss_cold_3v6
+     - ff_hot_3v6
+     - ss_rc_low
+     - ff_rc_high
+   * - bias_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - ctrl_amp_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - cell_switch_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - level_up_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - conveyor_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - tia_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - trim_dac_tb
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - comparator_tb, comparator_offset
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
 
 Layout
 ------

@@ -48,7 +48,7 @@ The curvatures come from a least-squares parabola through the five points of eac
 The model's bench
 -----------------
 
-``model/bench.py`` is the command bench ``model`` of the sign-off. At each corner it runs the four block decks (``benches/model/``) on the sign-off's netlist, with the drawn conveyor extracted, and writes the parameters to ``parameters.json`` in its run folder. It then runs the whole analog core on transistors (``benches/model/readout.sp``): the cell closed at E = +0.5 V in each state, the same search done with one operating point a bit and the real comparator, and readings at -10, -5, 0, +5 and +10 uA with the code that the transistors found. The figure ``agree_pct_fs`` is the worst difference between the model's current readout and the transistors' at -10, 0 and +10 uA in both states, against the 10 uA full scale, with each gain taken from its own readings at -5 and +5 uA. The bench also prints the parameters, both searches' codes and the figure ``trim_residual_na``, the worst residual after the model's search with the Z offset of each state moved across +/-0.45 uA, the random part of the offset budget. A bench run costs about 95 CPU seconds.
+``model/bench.py`` is the command bench ``model`` of the sign-off. At each corner it runs the four block decks (``benches/model/``) on the sign-off's netlist, with the drawn conveyor extracted, and writes the parameters to ``parameters.json`` in its run folder. It then runs the whole analog core on transistors (``benches/model/readout.sp``): the cell closed at E = +0.5 V in each state, the same search done with one operating point a bit and the real comparator, and readings at -10, -5, 0, +5 and +10 uA with the code that the transistors found. The figure ``agree_pct_fs`` is the worst difference between the model's current readout and the transistors' at -10, 0 and +10 uA in both states, against the 10 uA full scale, with each gain taken from its own readings at -5 and +5 uA. The bench also prints the parameters, both searches' codes and the figure ``trim_residual_na``, the worst residual after the model's search with the Z offset of each state moved across +/-0.45 uA, the random part of the offset budget. A bench run costs 60 to 95 CPU seconds.
 
 Noise
 -----
