@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .lemwell_model import (BITS, FULL_SCALE_A, GAIN_POINT_A, MID_CODE, STATES, Conveyor, ModelError, Readout, Tia,
-                            TrimDac, integrated_noise, quadratic)
+                            TrimDac, integrated_noise, quadratic, search_step)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -127,10 +127,7 @@ def transistor_readout(log):
             raise ModelError(f"the transistor search in the {state} state decided bits {[bit for bit, _ in decisions]}")
         code = MID_CODE
         for bit, above in decisions:
-            if above > 0.5:
-                code &= ~(1 << bit)
-            if bit > 0:
-                code |= 1 << (bit - 1)
+            code = search_step(code, bit, above > 0.5)
         mine = [(float(row[1]), float(row[2]) - float(row[3])) for row in readings if row[0] == state]
         if len(mine) != len(CURRENTS):
             raise ModelError(f"the transistor readout gave {len(mine)} points in the {state} state, not {len(CURRENTS)}")

@@ -30,6 +30,15 @@ class ModelError(Exception):
     """A parameter set that the model cannot use: missing, garbled or not physical."""
 
 
+def search_step(code, bit, above):
+    """The code after the decision on one bit: the bit cleared when the comparator is high, then the next one set."""
+    if above:
+        code &= ~(1 << bit)
+    if bit > 0:
+        code |= 1 << (bit - 1)
+    return code
+
+
 @dataclass(frozen=True)
 class Conveyor:
     offset_a: float          # I_Z0, Z current at zero WE current
@@ -77,10 +86,7 @@ class Readout:
     def search(self, state, current=0.0):
         code = MID_CODE
         for bit in reversed(range(BITS)):
-            if self.comparator_high(current, state, code, half=1):
-                code &= ~(1 << bit)
-            if bit > 0:
-                code |= 1 << (bit - 1)
+            code = search_step(code, bit, self.comparator_high(current, state, code, half=1))
         return code
 
     def gain_ohm(self, state, code):
