@@ -20,7 +20,9 @@ foreach state 1 0
     alter vcmd dc = 0.9
   end
 
-  * the logic's search: trial bit set, the half step in, cleared when OUT is above VREF
+  * the logic's search with the cell open, as at start-up: trial bit set, the half step in,
+  * cleared when OUT is above VREF
+  alter von dc = 0
   alter vhalf dc = vddd_v
   alter vt5 dc = vddd_v
   foreach bit 5 4 3 2 1 0
@@ -37,6 +39,7 @@ foreach state 1 0
     destroy op1
   end
   alter vhalf dc = 0
+  alter von dc = vddd_v
 
   foreach current -10u -5u 0 5u 10u
     alter iset dc = $current
