@@ -14,7 +14,8 @@ array set sizes {
     MSA {n 4 1 1}       MSB {n 4 1 1}
     MSC {p 4 1 1}       MSD {p 4 1 1}
     MP5 {p 40 2 2}      MN5 {n 32 2 2}
-    MPX {p 400 8 4}     MPXQ {p 100 1 4}
+    MZH {p 8 0.5 1}     MZL {n 4 0.5 1}
+    MPX {p 400 8 4}     MPXQ {p 100 1 1}
     MPZ {p 400 8 4}     MPQ {p 100 1 1}
     MPR {p 4 1 1}
     MNR {n 6 8 1}       MNY {n 6 8 1}
@@ -40,8 +41,10 @@ array set capacitors {
 
 # resistors: ends, body, W, L
 array set resistors {
-    RZH {zh drive VSS 1.41 66.7}
-    RZL {zl drive VSS 1.41 66.7}
+    RZH {drive zh VSS 1.41 66.7}
+    RZHP {drive zhp VSS 1.41 50}
+    RZL {drive zl VSS 1.41 85}
+    RZLP {drive zlp VSS 1.41 66.7}
 }
 
 # connections: drain, gate, source, body
@@ -54,8 +57,9 @@ array set nets {
     MN3 {pd pd VSS VSS}            MN4 {p1 pd VSS VSS}
     MPS {ptail we_hi psrc psrc}    MPT {psrc vbp VDDA VDDA}
     MSA {p1 we_hi_b gn VSS}        MSB {vbn we_hi gn VSS}
-    MSC {gp we_hi_b n1 n1}         MSD {vbp we_hi gp gp}
+    MSC {gp we_hi_b n1 n1}         MSD {vbp we_hi gp vbp}
     MP5 {drive gp VDDA VDDA}       MN5 {drive gn VSS VSS}
+    MZH {zhp we_on zh zhp}         MZL {zlp we_on_b zl VSS}
     MPX {xd vbp VDDA VDDA}         MPXQ {x qx xd xd}
     MPZ {zc vbp VDDA VDDA}         MPQ {z qz zc zc}
     MPR {r r x x}
@@ -83,7 +87,7 @@ set rows {
         {dummy VSS MN1} MN1 MN2 MN2 MN1 {dummy VSS MN1}
         MNS MNT
         {dummy VSS MN3} MN3 MN4 MN4 MN3 {dummy VSS MN3}
-        MSA MSB MN5
+        MSA MSB MN5 MZL
         {dummy VSS MNR} MNR MNY MNY MNR {dummy VSS MNR}
         MRS MYS
     }
@@ -91,13 +95,15 @@ set rows {
         MF1 MF2 MS1 MS2 ML1 ML2
         {dummy VDDA MP3} MP3 MP4 MP4 MP3 {dummy VDDA MP3}
         {dummy ptail MP1} MP1 MP2 MP2 MP1 {dummy ptail MP1}
-        MPS MPT MSC MSD MP5 MY1
+        MPS MPT MSC MSD MP5 MZH MY1
     }
     p2 {
-        MPP MPXQ
-        {dummy zc MPQ} MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ
-        MPR
-        MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ MPQ {dummy zc MPQ}
+        MPP
+        {dummy xd MPXQ} MPXQ MPXQ MPXQ MPXQ MPXQ MPQ MPQ MPQ MPQ MPQ
+        MPXQ MPXQ MPXQ MPXQ MPXQ MPQ MPQ MPQ MPQ MPQ MPXQ MPXQ MPXQ MPQ MPQ
+        {dummy x MPR} MPR {dummy x MPR}
+        MPQ MPQ MPQ MPXQ MPXQ MPQ MPQ MPQ MPQ MPQ MPXQ MPXQ MPXQ MPXQ MPXQ
+        MPQ MPQ MPQ MPQ MPQ MPXQ MPXQ MPXQ MPXQ MPXQ {dummy zc MPQ}
         {dummy VDDA MPX} MPX MPZ MPZ MPX MPX MPZ MPZ MPX {dummy VDDA MPX}
         MPK MPC
     }
@@ -113,7 +119,7 @@ set rows {
 set tracks(1) {
     VDDA vbp we_on_b we_on fm sm lm we x xs
     nd n1 ptail psrc pd p1 gp drive vweh vwel y we_hi we_hi_b
-    ntail nsrc gn vbn r rs ys z zh zl VSS
+    ntail nsrc gn vbn r rs ys z zhp zh zlp zl VSS
 }
 set tracks(2) {
     VSS we_hi we_hi_b b1 b2 a vc z vcas x qx qz r xd zc vbp VDDA gate
@@ -272,8 +278,8 @@ proc build_row {name y0 channel} {
 
         # Bars for drain, gate, source and pmos well run along the unit. A bar continues
         # into the next unit of the same height on the same net, and one unit of such a
-        # run takes the stub into the channel. A well on its source is strapped to the
-        # source bar instead.
+        # run takes the stub into the channel. A well on its source or drain is strapped
+        # to that bar instead.
         set lo [expr {$abut ? $left + 0.45 : $left - 0.7}]
         set hi [expr {$abut_next ? $right - 0.45 : $right + 0.7}]
         set slot [expr {ceil(($lo - $grid_offset) / $stub_pitch) * $stub_pitch + $grid_offset}]
@@ -287,6 +293,11 @@ proc build_row {name y0 channel} {
             lassign [lindex $bars $pin] cy half
             if {$pin == 3 && $net eq [lindex $pins 2]} {
                 rect m2 [expr {$x - 0.16}] $sy [expr {$x + 0.16}] $by
+                dict set pending $pin 0
+                continue
+            }
+            if {$pin == 3 && $net eq [lindex $pins 0]} {
+                rect m2 [expr {$x - 0.16}] $by [expr {$x + 0.16}] $dy
                 dict set pending $pin 0
                 continue
             }
@@ -356,41 +367,66 @@ set channel1_bottom [expr {$n1_top + 1.5}]
 set channel1_top [channel_tracks 1 $channel1_bottom]
 lassign [build_row p1 [expr {$channel1_top + 1.5 + 0.475}] 1] p1_end p1_top
 
-# passives right of band one, resistors upright and capacitors across channel one
+# passives right of band one, resistors upright and capacitors beside them
 set px [expr {max($n1_end, $p1_end) + 4.0}]
 set passives {}
 set resistor_y 1.0
-foreach name {RZH RZL} offset {0.0 6.0} {
+set resistor_names {RZH RZHP RZL RZLP}
+set resistor_offsets {0.0 6.0 12.0 18.0}
+set resistor_top $resistor_y
+foreach name $resistor_names offset $resistor_offsets {
     lassign $resistors($name) end1 end2 body w l
     set x [expr {$px + $offset}]
     box [um $x]um [um $resistor_y]um [um $x]um [um $resistor_y]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w $w l $l viagl 100
     lappend passives [list 1 $end1 [expr {$x + 0.9}] [expr {$resistor_y + 1.65}] r]
     lappend passives [list 1 $end2 [expr {$x + 1.7}] [expr {$resistor_y + $l + 3.64}] r]
+    set resistor_top [expr {max($resistor_top, $resistor_y + $l + 5.8)}]
 }
-set resistor_top [expr {$resistor_y + 72.5}]
-rect m1 [expr {$n1_end - 0.1}] -1.0 [expr {$px + 6.115}] 0.115
-foreach offset {0.0 6.0} {
+rect m1 [expr {$n1_end - 0.1}] -1.0 [expr {$px + [lindex $resistor_offsets end] + 0.115}] 0.115
+foreach offset $resistor_offsets {
     rect m1 [expr {$px + $offset - 0.115}] -1.0 [expr {$px + $offset + 0.115}] [expr {$resistor_y + 1.0}]
 }
 
-# Each plate reaches its track through a tab at the capacitor's left edge, metal4
+# Each plate reaches its net through a tab at the capacitor's left edge, metal4
 # from the top plate and metal3 from the bottom plate. The top plate's via stack
-# keeps 1.34 um from the capacitor and 1.2 um from any bottom plate.
-set cx [expr {$px + 15.0}]
+# keeps 1.34 um from the capacitor and 1.2 um from any bottom plate. CY's tabs sit
+# on its channel tracks. The Miller capacitors' nets leave channel one left of CY
+# and run in lanes below the capacitors, so that no track passes under a capacitor.
+# Their risers keep 1.34 um from the capacitor.
+set cx [expr {$px + 27.0}]
+set riser_x [expr {$px + 20.7}]
+set lane_y -3.0
 foreach name {CY CCH CCL} y [list [expr {$channel1_bottom - 6.0}] -0.5 -0.5] {
     lassign $capacitors($name) top bottom w l
     box [um $cx]um [um $y]um [um $cx]um [um $y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l
-    set ty $track_y(1,$top)
-    rect m4 [expr {$cx - 2.95}] [expr {$ty - 0.25}] [expr {$cx + 1.0}] [expr {$ty + 0.25}]
-    via34 [expr {$cx - 2.7}] $ty
-    via23 [expr {$cx - 2.7}] $ty
-    lappend passives [list 1 $top [expr {$cx - 2.7}] $ty c]
-    set ty $track_y(1,$bottom)
-    rect m3 [expr {$cx - 1.0}] [expr {$ty - 0.19}] [expr {$cx + 0.5}] [expr {$ty + 0.19}]
-    via23 [expr {$cx - 0.8}] $ty
-    lappend passives [list 1 $bottom [expr {$cx - 0.8}] $ty c]
+    if {$name eq "CY"} {
+        set top_y $track_y(1,$top)
+        set bottom_y $track_y(1,$bottom)
+        via23 [expr {$cx - 2.7}] $top_y
+        via23 [expr {$cx - 0.8}] $bottom_y
+        lappend passives [list 1 $top [expr {$cx - 2.7}] $top_y c]
+        lappend passives [list 1 $bottom [expr {$cx - 0.8}] $bottom_y c]
+    } else {
+        set top_y [expr {$y + 3.0}]
+        set bottom_y [expr {$y + 5.0}]
+        foreach net [list $top $bottom] tab_x [list [expr {$cx - 2.7}] [expr {$cx - 1.6}]] tab_y [list $top_y $bottom_y] {
+            set ty $track_y(1,$net)
+            via23 $riser_x $ty
+            vertical m3 $riser_x $ty $lane_y 0.17
+            via23 $riser_x $lane_y
+            lappend passives [list 1 $net $riser_x $ty c]
+            rect m2 [expr {$riser_x - 0.2}] [expr {$lane_y - 0.17}] [expr {$tab_x + 0.2}] [expr {$lane_y + 0.17}]
+            via23 $tab_x $lane_y
+            vertical m3 $tab_x $lane_y $tab_y 0.17
+            set riser_x [expr {$riser_x + 0.8}]
+            set lane_y [expr {$lane_y - 1.2}]
+        }
+    }
+    rect m4 [expr {$cx - 2.95}] [expr {$top_y - 0.25}] [expr {$cx + 1.0}] [expr {$top_y + 0.25}]
+    via34 [expr {$cx - 2.7}] $top_y
+    rect m3 [expr {$cx - 1.77}] [expr {$bottom_y - 0.19}] [expr {$cx + 0.5}] [expr {$bottom_y + 0.19}]
     set cx [expr {$cx + $w + 1.86 + 6.0}]
 }
 set band1_top [expr {max($p1_top, $resistor_top)}]
@@ -473,7 +509,7 @@ foreach channel {1 2} {
     }
 }
 
-puts "row ends: n1 [um $n1_end] p1 [um $p1_end] p2 [um $p2_end] n2 [um $n2_end], passives [um $cx] um"
+puts "row ends: n1 [um $n1_end] p1 [um $p1_end] p2 [um $p2_end] n2 [um $n2_end], passives [um $cx] um, channel one [um $channel1_bottom] to [um $channel1_top] um"
 
 select top cell
 gds write [file join $out conveyor.gds]

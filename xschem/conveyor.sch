@@ -125,7 +125,7 @@ T {x buffer, second stage} 1140 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -340 0 0 {name=MSC W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {gain path, high state} 1220 -292 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -250 0 0 {name=MSD W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {source bias, low state} 1220 -202 0 0 0.2 0.2 {}
+T {source bias, low state, well on vbp} 1220 -202 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -310 0 0 {name=MP5 W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {10 uA from vbp or gain} 1340 -262 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 -140 0 0 {name=MSA W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 1300 -370 0 1 {name=l43 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1300 -340 0 1 {name=l44 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1260 -340 0 0 {name=l45 sig_type=std_logic lab=we_hi_b}
 C {devices/lab_pin.sym} 1300 -220 0 1 {name=l46 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1300 -250 0 1 {name=l47 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1300 -250 0 1 {name=l47 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1260 -250 0 0 {name=l48 sig_type=std_logic lab=we_hi}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l49 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1300 -140 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -162,26 +162,56 @@ C {devices/lab_pin.sym} 1420 -310 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1420 -80 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 -110 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1580 -300 0 0 {name=RZH W=1.41 L=66.7 model=res_high_po spiceprefix=X mult=1}
-T {nulling zero} 1710 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -390 0 0 {name=CCH model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
-T {miller 8.2 pF, high state} 1810 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1580 -130 2 0 {name=RZL W=1.41 L=66.7 model=res_high_po spiceprefix=X mult=1}
-T {nulling zero} 1710 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -40 0 0 {name=CCL model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
-T {miller 6 pF, low state} 1810 -50 0 0 0.2 0.2 {}
+T {nulling zero, 15 k} 1440 -372 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -390 0 0 {name=CCH model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+T {miller 8.2 pF, high state} 1890 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1580 -130 2 0 {name=RZL W=1.41 L=85 model=res_high_po spiceprefix=X mult=1}
+T {nulling zero, 20 k} 1400 -152 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -40 0 0 {name=CCL model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+T {miller 6 pF, low state} 1890 -50 0 0 0.2 0.2 {}
 N 1420 -200 1580 -200 {}
 N 1580 -270 1580 -200 {}
 N 1580 -200 1580 -160 {}
 N 1580 -200 1760 -200 {}
 C {devices/lab_pin.sym} 1760 -200 0 1 {name=ldrive sig_type=std_logic lab=drive}
-N 1580 -330 1580 -360 {}
-N 1580 -360 1680 -360 {}
-C {devices/lab_wire.sym} 1580 -345 0 0 {name=w59 sig_type=std_logic lab=zh}
+N 1580 -330 1580 -440 {}
+N 1580 -440 1720 -440 {}
+N 1720 -440 1720 -360 {}
+N 1720 -360 1760 -360 {}
+C {devices/lab_wire.sym} 1650 -440 0 0 {name=w59 sig_type=std_logic lab=zh}
+N 1580 -230 1640 -230 {}
+N 1640 -230 1640 -270 {}
+C {sky130_fd_pr/res_high_po.sym} 1640 -300 0 0 {name=RZHP W=1.41 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l59b sig_type=std_logic lab=VSS}
+N 1640 -330 1640 -350 {}
+N 1640 -350 1700 -350 {}
+C {devices/lab_wire.sym} 1670 -350 0 0 {name=w59a sig_type=std_logic lab=zhp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1680 -380 0 0 {name=MZH W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1700 -410 1700 -420 {}
+N 1700 -420 1720 -420 {}
+C {devices/lab_pin.sym} 1700 -380 0 1 {name=l59d sig_type=std_logic lab=zhp}
+C {devices/lab_pin.sym} 1660 -380 0 0 {name=l59f sig_type=std_logic lab=we_on}
+T {12 k in parallel while the cell is open} 1440 -252 0 0 0.2 0.2 {}
 N 1580 -100 1580 -10 {}
-N 1580 -10 1680 -10 {}
-C {devices/lab_wire.sym} 1580 -55 0 0 {name=w60 sig_type=std_logic lab=zl}
-C {devices/lab_pin.sym} 1680 -420 0 1 {name=l61 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1680 -70 0 1 {name=l62 sig_type=std_logic lab=p1}
+N 1580 -10 1760 -10 {}
+C {devices/lab_wire.sym} 1700 -10 0 0 {name=w60 sig_type=std_logic lab=zl}
+N 1580 -200 1580 -180 {}
+N 1580 -180 1500 -180 {}
+N 1500 -180 1500 -100 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -70 2 0 {name=RZLP W=1.41 L=66.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l60d sig_type=std_logic lab=VSS}
+N 1500 -40 1500 30 {}
+C {devices/lab_wire.sym} 1500 0 0 0 {name=w60c sig_type=std_logic lab=zlp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 60 0 1 {name=MZL W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 1520 30 1500 30 {}
+N 1520 90 1520 110 {}
+N 1520 110 1700 110 {}
+N 1700 110 1700 -10 {}
+C {devices/lab_pin.sym} 1520 60 0 0 {name=l60f sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1560 60 0 1 {name=l60h sig_type=std_logic lab=we_on_b}
+T {15 k in parallel while the cell is open} 1560 122 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1760 -420 0 1 {name=l61 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1760 -70 0 1 {name=l62 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1560 -300 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1600 -130 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {pass device and z mirror} 1840 -480 0 0 0.3 0.3 {}
@@ -239,16 +269,16 @@ C {devices/lab_pin.sym} 2400 -180 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {x and z legs} 2540 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -370 0 0 {name=MPX W=400 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {x leg, 20 uA, area for match} 2620 -322 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -280 0 0 {name=MPXQ W=100 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {switch (high) or cascode (low)} 2620 -232 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2680 -280 0 0 {name=MPXQ[24:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {switch (high) or cascode (low), units of mpq} 2620 -232 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -150 0 0 {name=MPR W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {replica, density of mpq} 2740 -102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 -30 0 0 {name=MNR W=6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {replica sink, 0.9 uA} 2740 18 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3040 -370 0 0 {name=MPZ W=400 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {z leg, copy of x leg} 2980 -322 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3040 -280 0 0 {name=MPQ W=100 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {cascode, zc at the x-leg drain} 2980 -232 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3040 -280 0 0 {name=MPQ[24:0] W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode, 25 units of 4/1 as drawn} 2980 -232 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3040 -30 0 0 {name=MNY W=6 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {returns replica current} 2980 18 0 0 0.2 0.2 {}
 N 2700 -340 2700 -310 {}
