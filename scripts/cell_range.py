@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
-from measure.loop import phase_margin  # noqa: E402
+from measure.loop import loop_gain, margins  # noqa: E402
 from measure.waves import column, read_table  # noqa: E402
 
 MARGIN_DEG = 45
@@ -54,7 +54,8 @@ def read_cases(folder):
         case = {name: values[index] for name, values in columns.items()}
         loop = read_table(folder / f"case{int(case['case'])}")
         try:
-            case["margin"], case["crossover"] = phase_margin(column(loop, "frequency"), column(loop, "tr"), column(loop, "ti"))
+            found = margins(*loop_gain(loop))
+            case["margin"], case["crossover"] = found.pm_deg, found.crossover_hz
         except MeasureError as error:
             case["margin"], case["crossover"], case["loop_note"] = None, None, str(error)
         cases.append(case)

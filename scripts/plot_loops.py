@@ -1,7 +1,6 @@
 """Loop gain of the control, conveyor and TIA loops, the case of least margin of each stab bench run."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -13,11 +12,8 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
-from measure.loop import phase_margin, worst  # noqa: E402
-from measure.waves import column, read_table  # noqa: E402
-
-CASE_LINE = re.compile(r"^case (\d+): (.+?)\s*$", re.M)
-CASE_TABLE = re.compile(r"^case(\d+)$")
+from measure.loop import loop_gain, read_run  # noqa: E402
+from measure.waves import read_table  # noqa: E402
 
 
 def bode(real, imaginary):
@@ -29,22 +25,13 @@ def bode(real, imaginary):
 def worst_case(run):
     """(table, name, margin, crossover) of the case with the least margin in one stab bench run."""
     run = Path(run)
-    log = run / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log}: no such file")
-    names = {int(number): text for number, text in CASE_LINE.findall(log.read_text(errors="replace"))}
-    tables = [path for path in run.iterdir() if CASE_TABLE.match(path.name)]
-    if not tables:
-        raise MeasureError(f"{run}: no case tables")
-    cases = {}
-    for path in tables:
-        table = read_table(path)
-        cases[path] = phase_margin(column(table, "frequency"), column(table, "tr"), column(table, "ti"))
-    path, (margin, crossover) = worst(cases)
-    number = int(CASE_TABLE.match(path.name).group(1))
-    if number not in names:
-        raise MeasureError(f"{log}: no line names case {number}")
-    return path, names[number], margin, crossover
+    cases = read_run(run)
+    for number, (_, result) in cases.items():
+        if isinstance(result, MeasureError):
+            raise MeasureError(f"{run}: case {number}: {result}")
+    number = min(cases, key=lambda each: cases[each][1].pm_deg)
+    name, result = cases[number]
+    return run / f"case{number}", name, result.pm_deg, result.crossover_hz
 
 
 def main(argv=None):
@@ -58,14 +45,13 @@ def main(argv=None):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(7, 5.5), dpi=100, sharex=True)
     for loop, run in (("control", args.control), ("conveyor", args.conveyor), ("TIA", args.tia)):
         path, name, margin, crossover = worst_case(run)
-        table = read_table(path)
-        frequency = column(table, "frequency")
-        magnitude, angle = bode(column(table, "tr"), column(table, "ti"))
+        frequency, values = loop_gain(read_table(path))
+        magnitude, angle = bode([value.real for value in values], [value.imag for value in values])
         label = f"{loop}: {name}, {margin:.0f} deg"
         line, = gain.semilogx(frequency, magnitude, label=label)
         phase.semilogx(frequency, angle, color=line.get_color())
         gain.plot([crossover], [0], "o", color=line.get_color())
-        phase.plot([crossover], [margin - 180], "o", color=line.get_color())
+        phase.plot([crossover], [numpy.interp(numpy.log(crossover), numpy.log(frequency), angle)], "o", color=line.get_color())
         print(f"{loop}: {path.name}, {name}, {margin:.2f} deg at {crossover:.4g} Hz")
 
     gain.axhline(0, color="gray", linewidth=0.8)

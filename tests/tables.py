@@ -97,17 +97,36 @@ def system_table(path, rt=100e3, expected=3.8e-6, error_hi=0.0, error_lo=0.0):
     return write(path, columns)
 
 
-def loop_table(path, unity=1e5, second_pole=1e5, gain_sign=1.0, first_pole=0.1):
-    """An integrator with a second pole: T = sign * (unity / jf) / (1 + jf / second_pole)."""
-    frequency = [10 ** (index / 40) for index in range(0, 361)]
-    real, imaginary = [], []
+FREQUENCIES = [10 ** (index / 40) for index in range(0, 361)]
+
+
+def injection_table(path, gain, ratio=lambda f: complex(0, f / 1e7), frequency=FREQUENCIES):
+    """Double-injection table of the loop gain T(f), seen through a driver-to-load impedance ratio r(f).
+
+    Tv = T (1 + r) + r and Ti = T (1 + 1/r) + 1/r, as a voltage and a current injection at one break read them.
+    """
+    columns = {name: [] for name in ("frequency", "tv_re", "tv_im", "ti_re", "ti_im", "injected_v", "injected_i")}
     for f in frequency:
+        loop, r = gain(f), ratio(f)
+        tv = loop * (1 + r) + r
+        ti = loop * (1 + 1 / r) + 1 / r
+        for name, value in zip(columns, (f, tv.real, tv.imag, ti.real, ti.imag, 1.0, 1.0)):
+            columns[name].append(value)
+    return write(path, columns)
+
+
+def integrator(unity=1e5, second_pole=1e5, gain_sign=1.0, first_pole=0.1):
+    """T = sign * (unity / jf) / (1 + jf / second_pole), with a pole at first_pole in place of the origin's."""
+    def gain(f):
         value = gain_sign * (unity / complex(0, f)) / complex(1, f / second_pole)
         # a real loop has a finite DC gain: a pole at 0.1 Hz keeps the phase near 0 at 1 Hz
-        value *= complex(0, f) / complex(first_pole, f)
-        real.append(value.real)
-        imaginary.append(value.imag)
-    return write(path, {"frequency": frequency, "tr": real, "ti": imaginary})
+        return value * complex(0, f) / complex(first_pole, f)
+    return gain
+
+
+def loop_table(path, unity=1e5, second_pole=1e5, gain_sign=1.0, first_pole=0.1):
+    """Double-injection table of an integrator with a second pole."""
+    return injection_table(path, integrator(unity, second_pole, gain_sign, first_pole))
 
 
 def integrator_margin(unity, second_pole):

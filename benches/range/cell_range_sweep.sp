@@ -1,6 +1,8 @@
 * control loop margin and bias held across the cell range, in one WE state
 
-Vbreak_ca ca_gate ca_sense dc 0 ac 1
+Vinject ca_gate loop_break dc 0 ac 1
+Vreturn loop_break ca_sense 0
+Iinject 0 loop_break dc 0 ac 0
 Vbreak_x x_gate x_drive 0
 Vbreak_tz tz_gate tz_sense 0
 
@@ -8,7 +10,8 @@ Vbreak_tz tz_gate tz_sense 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save ca_gate ca_sense re ce we vdda hi_source weh_source wel_source cmd_source vwe_meter#branch
+save ca_gate loop_break vinject#branch vreturn#branch re ce we vdda hi_source weh_source wel_source cmd_source vwe_meter#branch
+set loop_gate = ca_gate
 
 * solution resistance swept with Ru at 100 Ohm, then Ru swept with 1k of solution
 set rsol_list = ( 1k 10k 100k 1meg 10meg 1k 1k 1k 1k 1k )
@@ -32,15 +35,9 @@ foreach pair 1 2 3 4 5 6 7 8 9 10
         let ecmd = high * v(weh_source) + (1 - high) * v(wel_source) - v(cmd_source)
         let error_mv = 1000 * (v(we) - v(re) - ecmd)
         let iset_value = $current
-        let k = $n + 1
-        set n = $&k
-        echo "$n $&high $rsol_list[$pair] $ru_list[$pair] $&v(cmd_source) $&iset_value $&ecmd $&error_mv $&v(re) $&v(ce) $&i(vwe_meter) $&v(vdda)" >> cases.txt
-
-        ac dec 20 0.1 100meg
-        let loop = -v(ca_sense) / v(ca_gate)
-        let tr = real(loop)
-        let ti = imag(loop)
-        wrdata case$n tr ti
+        set row = "$&high $rsol_list[$pair] $ru_list[$pair] $&v(cmd_source) $&iset_value $&ecmd $&error_mv $&v(re) $&v(ce) $&i(vwe_meter) $&v(vdda)"
+        source benches/include/double_injection.sp
+        echo "$n $row" >> cases.txt
       end
     end
   end
