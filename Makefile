@@ -1,4 +1,4 @@
-CELLS := bias ctrl_amp cell_switch level_up conveyor tia trim_dac comparator
+CELLS := bias ctrl_amp cell_switch level_up conveyor tia trim_dac comparator overload
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/logic/lemwell_cosim.vvp
@@ -58,6 +58,8 @@ main: all $(VENV)/ready
 
 signoff: all
 	signoff run signoff/conveyor.toml
+	signoff run signoff/tia.toml
+	signoff run signoff/wave_dac.toml
 	signoff run signoff/lemwell.toml
 
 clean:

@@ -23,6 +23,7 @@ Rrst rst_source rst_n 1k
 Vsel sel_source 0 pwl(0 0 47u 0 47.01u {vddd} 97u {vddd} 97.01u 0)
 Rsel sel_source we_sel 1k
 Cdone cal_done 0 5f
+Coverload overload 0 5f
 
 * electrode pins and a cell without faradaic current
 Cwe we 0 20p
@@ -44,7 +45,7 @@ Sdl dl dl_level charge_on 0 charger
 Cout out 0 10p
 Rout out 0 1meg
 
-Xdut vdda vddd 0 we re ce vcmd vweh vwel vref ibias out clk rst_n we_sel cal_done lemwell
+Xdut vdda vddd 0 we re ce vcmd vweh vwel vref ibias out clk rst_n we_sel cal_done overload lemwell
 
 .ic v(we)=1.4 v(dl)=1.4 v(re)=1.4 v(ce)=1.4
 

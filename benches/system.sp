@@ -1,5 +1,7 @@
 whole potentiostat from power-up, both WE states
 
+.csparam vddd_v = {vddd}
+
 .include include/top_fixture.sp
 
 .param ru=100 ifar=3u
@@ -15,8 +17,9 @@ Vddd vddd 0 pwl(0 0 3u 0 4u {vddd})
 * reset is held until the trim DAC's reference has settled, which takes about 30 us from VDDA
 Vrst rst_source 0 pwl(0 0 80u 0 80.01u {vddd})
 
-* E = +0.8 V in the high state; the host moves the command by VWEL - VWEH with WE_SEL
-Vcmd cmd_source 0 pwl(0 0 1u 1.9 2.36m 1.9 2.36001m 0.6)
+* E = +0.8 V in the high state. The host moves the command by VWEL - VWEH 3.5 us after WE_SEL,
+* once CAL_DONE has fallen on the edge that opens the cell.
+Vcmd cmd_source 0 pwl(0 0 1u 1.9 2.3635m 1.9 2.36351m 0.6)
 Vsel sel_source 0 pwl(0 {vddd} 2.36m {vddd} 2.36001m 0)
 
 * clock runs only while the logic has work, so that the 2 ms waits take long steps
@@ -36,6 +39,12 @@ set wr_singlescale
 save out vref vwe_meter#branch @iinj[current] we_sel weh_source wel_source cmd_source
 + clk rst_n cal_done re ce we xdut.we_hi xdut.half xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
 tran 100n 4.58m
+
+* CAL_DONE at the moment the command crosses its midpoint, 1 if it was still high
+meas tran cmd_move when v(cmd_source)=1.25 fall=1
+meas tran done_at_move find v(cal_done) at=cmd_move
+let cmd_moved_closed = done_at_move gt vddd_v / 2
+echo "cmd_moved_closed = $&cmd_moved_closed"
 let iwe = i(vwe_meter)
 let iinj = @iinj[current]
 let wesel = v(we_sel)

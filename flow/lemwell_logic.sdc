@@ -10,7 +10,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set inputs [get_ports {rst_n we_sel comp}]
+set inputs [get_ports {rst_n we_sel comp ce_rail x_limit out_rail}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 $outputs
@@ -22,7 +22,8 @@ set_input_delay {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max 200 $outputs
 set_output_delay {*}$outside -min 0 $outputs
 
-# The host drives RST_N and WE_SEL and the comparator drives COMP, all asynchronously to clk. RST_N is released
-# through the reset synchroniser, WE_SEL has its own synchroniser, and COMP is registered once before the search
-# reads it. Their hold and removal checks mean nothing and are dropped, and the setup bound above limits their wires.
+# The host drives RST_N and WE_SEL, the comparator COMP and the overload detectors their three flags, all
+# asynchronously to clk. RST_N is released through the reset synchroniser, WE_SEL and the detectors have their own
+# synchronisers, and COMP is registered once before the search reads it. Their hold and removal checks mean nothing
+# and are dropped, and the setup bound above limits their wires.
 set_false_path -hold -from $inputs

@@ -3,13 +3,17 @@ module lemwell_logic (
     input  logic       rst_n,
     input  logic       we_sel,
     input  logic       comp,
+    input  logic       ce_rail,
+    input  logic       x_limit,
+    input  logic       out_rail,
     output logic       we_hi,
     output logic       we_on,
     output logic       ce_on,
     output logic       re_on,
     output logic [5:0] trim,
     output logic       half,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       overload
 );
 
     // calibration schedule, in cycles after the synchronised reset release
@@ -19,6 +23,7 @@ module lemwell_logic (
     localparam int CLOSE_START   = SECOND_SEARCH + 12;
     localparam int SETTLE_CYCLES = 4;
     localparam logic [5:0] MID_CODE = 6'b100000;
+    localparam int OVERLOAD_SAMPLES = 4;
 
     typedef enum logic [2:0] {CALIBRATE, CLOSING, RUN, SETTLE} phase_t;
 
@@ -31,6 +36,10 @@ module lemwell_logic (
     logic [5:0] count;
     logic [5:0] code_hi;
     logic [5:0] code_lo;
+    logic [2:0] detector_meta;
+    logic [2:0] detector_sync;
+    logic       detected;
+    logic [OVERLOAD_SAMPLES-2:0] detected_history;
 
     // reset release and WE_SEL synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -44,6 +53,30 @@ module lemwell_logic (
         else select_sync <= {select_sync[0], we_sel};
     end
     assign selected = select_sync[1];
+
+    // detector synchronisers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            detector_meta <= '0;
+            detector_sync <= '0;
+        end else begin
+            detector_meta <= {ce_rail, x_limit, out_rail};
+            detector_sync <= detector_meta;
+        end
+    end
+    assign detected = |detector_sync;
+
+    // overload filter: four equal samples in a row set or clear the flag
+    always_ff @(posedge clk or negedge ready) begin
+        if (!ready) begin
+            detected_history <= '0;
+            overload         <= 1'b0;
+        end else begin
+            detected_history <= {detected_history[OVERLOAD_SAMPLES-3:0], detected};
+            if (&{detected_history, detected}) overload <= 1'b1;
+            else if (!(|{detected_history, detected})) overload <= 1'b0;
+        end
+    end
 
     // comp is asynchronous and is registered once here, because trim bits that sampled it apart could disagree.
     // a code set on one edge is sampled on the next and decided on the edge after.
@@ -121,9 +154,10 @@ module lemwell_logic (
                     end
                 end
 
-                // a change of WE_SEL opens the whole cell at once
+                // a change of WE_SEL opens the whole cell at once and drops CAL_DONE on the same edge
                 RUN: begin
                     if (selected != we_hi) begin
+                        cal_done <= 1'b0;
                         we_on <= 1'b0;
                         ce_on <= 1'b0;
                         re_on <= 1'b0;

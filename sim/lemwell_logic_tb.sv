@@ -8,12 +8,16 @@ module lemwell_logic_tb;
     localparam int CYCLE_LIMIT = 40;
     localparam int GRID_CASES = 260;
     localparam int RANDOM_CASES = 120;
+    localparam int OVERLOAD_EDGES = 6;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic we_sel = 1'b1;
     logic comp = 1'b0;
-    logic we_hi, we_on, ce_on, re_on, half, cal_done;
+    logic ce_rail = 1'b0;
+    logic x_limit = 1'b0;
+    logic out_rail = 1'b0;
+    logic we_hi, we_on, ce_on, re_on, half, cal_done, overload;
     logic [5:0] trim;
 
     lemwell_logic dut (.*);
@@ -67,6 +71,16 @@ module lemwell_logic_tb;
         return offset;
     endfunction
 
+    // edges of the clock, and the edges on which OVERLOAD last rose and fell
+    int edge_count = 0;
+    int overload_rose = -1;
+    int overload_fell = -1;
+    bit filter_running = 1'b0;
+
+    always @(posedge clk) edge_count++;
+    always @(posedge overload) overload_rose = edge_count;
+    always @(negedge overload) overload_fell = edge_count;
+
     // sequencing monitor, sampled mid-cycle and on every reset edge
     logic previous_we_on = 1'b0, previous_ce_on = 1'b0, previous_re_on = 1'b0;
     logic previous_we_hi = 1'b0;
@@ -81,6 +95,8 @@ module lemwell_logic_tb;
         check(!(re_on && !previous_re_on && !previous_ce_on), "RE sense closed before CE");
         check(!(half && (we_on || ce_on || re_on)), "a switch is closed during a search");
         check(rst_n || !(we_on || ce_on || re_on), "a switch is closed in reset");
+        check(cal_done === (we_on && ce_on && re_on), "CAL_DONE does not match a closed cell");
+        check(filter_running || overload === 1'b0, "OVERLOAD with every detector clear");
         if (trim !== previous_trim || we_hi !== previous_we_hi)
             check(!(we_on || ce_on || re_on), "code or WE state moved with the cell closed");
         if ((previous_we_on && !we_on) || (previous_ce_on && !ce_on) || (previous_re_on && !re_on))
@@ -128,6 +144,7 @@ module lemwell_logic_tb;
             cycles++;
         end
         check(we_hi === select, $sformatf("WE state did not follow WE_SEL %0d", select));
+        check(cal_done === 1'b0, "CAL_DONE high on the edge that opened the cell");
         check(!(we_on || ce_on || re_on), "cell not open when the WE state changed");
         check(trim == expected, $sformatf("code %0d after the change to WE_SEL %0d, expected %0d", trim, select, expected));
         cycles = 0;
@@ -187,8 +204,78 @@ module lemwell_logic_tb;
         wait_edges(2);
     endtask
 
+    // detectors change mid-cycle, so each pattern is seen by exactly the given number of edges
+    task automatic hold_detectors(input logic [2:0] pattern, input int edges);
+        {ce_rail, x_limit, out_rail} = pattern;
+        wait_edges(edges);
+        #(PERIOD_NS / 2);
+    endtask
+
+    task automatic expect_flag(input logic level, input int expected_edge, input string message);
+        int seen;
+        seen = level ? overload_rose : overload_fell;
+        check(overload === level && seen == expected_edge,
+              $sformatf("%s: OVERLOAD %b, changed at edge %0d, expected %b at edge %0d",
+                        message, overload, seen, level, expected_edge));
+    endtask
+
+    // overload filter on a calibrated logic, every detector alone and all of them together
+    task automatic filter_case(input logic [2:0] pattern);
+        int start;
+        @(posedge clk);
+        #(PERIOD_NS / 2);
+
+        // three samples are a glitch
+        start = overload_rose;
+        hold_detectors(pattern, 3);
+        hold_detectors(3'b000, 8);
+        check(overload === 1'b0 && overload_rose == start, $sformatf("three samples of %b set OVERLOAD", pattern));
+
+        // four set it
+        start = edge_count;
+        hold_detectors(pattern, 4);
+        hold_detectors(pattern, 4);
+        expect_flag(1'b1, start + OVERLOAD_EDGES, $sformatf("four samples of %b", pattern));
+
+        // three clear ones are a glitch, four clear it
+        start = overload_fell;
+        hold_detectors(3'b000, 3);
+        hold_detectors(pattern, 8);
+        check(overload === 1'b1 && overload_fell == start, $sformatf("three clear samples after %b released OVERLOAD", pattern));
+        start = edge_count;
+        hold_detectors(3'b000, 4);
+        hold_detectors(3'b000, 4);
+        expect_flag(1'b0, start + OVERLOAD_EDGES, $sformatf("four clear samples after %b", pattern));
+    endtask
+
+    task automatic filter_cases;
+        int start;
+        logic [11:0] clean_codes;
+        filter_running = 1'b1;
+        run_case(0.0, 0.0, 1'b1, 0, clean_codes);
+        for (int index = 0; index < 3; index++) filter_case(3'b001 << index);
+        filter_case(3'b111);
+
+        // two detectors in turn, four samples with one of them set
+        start = edge_count;
+        hold_detectors(3'b100, 2);
+        hold_detectors(3'b001, 2);
+        hold_detectors(3'b000, 8);
+        expect_flag(1'b0, start + 4 + OVERLOAD_EDGES, "two detectors in turn");
+        check(overload_rose == start + OVERLOAD_EDGES, "two detectors in turn did not set OVERLOAD");
+
+        // reset clears the flag at once
+        hold_detectors(3'b010, 8);
+        check(overload === 1'b1, "OVERLOAD not set before the reset");
+        #(PERIOD_NS / 4) rst_n = 1'b0;
+        #1;
+        check(overload === 1'b0, "OVERLOAD held in reset");
+        hold_detectors(3'b000, 2);
+        filter_running = 1'b0;
+    endtask
+
     initial begin
-        #(200 * PERIOD_NS * (GRID_CASES + 2 * RANDOM_CASES));
+        #(200 * PERIOD_NS * (GRID_CASES + 2 * RANDOM_CASES + 10));
         $fatal(1, "logic bench did not finish");
     end
 
@@ -217,6 +304,8 @@ module lemwell_logic_tb;
             run_case(offset_a, offset_b, index % 2, reset_edge, interrupted);
             check(interrupted === clean, $sformatf("codes %h after a reset at edge %0d, %h without", interrupted, reset_edge, clean));
         end
+
+        filter_cases();
 
         $display("failures = %0d", failures);
         $finish;

@@ -9,7 +9,10 @@ module lemwell_reset_tb;
     logic rst_n = 1'bx;
     logic we_sel = 1'bx;
     logic comp = 1'bx;
-    logic we_hi, we_on, ce_on, re_on, half, cal_done;
+    logic ce_rail = 1'bx;
+    logic x_limit = 1'bx;
+    logic out_rail = 1'bx;
+    logic we_hi, we_on, ce_on, re_on, half, cal_done, overload;
     logic [5:0] trim;
 
     lemwell_logic dut (.*);
@@ -36,6 +39,7 @@ module lemwell_reset_tb;
     function automatic void all_known(input string moment);
         sequencing_known(moment);
         known(we_hi, "we_hi", moment);
+        known(overload, "overload", moment);
         for (int index = 0; index < 6; index++)
             known(trim[index], $sformatf("trim[%0d]", index), moment);
     endfunction
@@ -52,7 +56,7 @@ module lemwell_reset_tb;
         #(PERIOD_NS / 4);
         all_known("after four clock edges in reset");
 
-        // we_hi and trim follow WE_SEL and comp, so with those unknown only the sequencing outputs are checked,
+        // we_hi, trim and overload follow WE_SEL, comp and the detectors, so with those unknown only the sequencing outputs are checked,
         // and only up to CAL_DONE: after it an unknown WE_SEL could open the cell
         rst_n = 1'b1;
         edges = 0;

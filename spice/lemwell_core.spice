@@ -1,7 +1,7 @@
 * analog core, with the control inputs at VDDD level; each loop has a break pair that the top level joins
 .subckt lemwell_core VDDA VDDD VSS WE RE CE VCMD VWEH VWEL VREF IBIAS OUT
 + we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 half comp
-+ ca_sense ca_gate x_drive x_gate tz_sense tz_gate
++ ca_sense ca_gate x_drive x_gate tz_sense tz_gate ce_rail x_limit out_rail
 
 Xbias VDDA VSS IBIAS vbn vbp bias
 
@@ -13,7 +13,10 @@ Xswitch VDDA VSS ca_out CE ca_sense RE ce_on_a ce_on_b re_on_a re_on_b cell_swit
 Xconveyor VDDA VSS vbn vbp VWEH VWEL we_hi_a we_hi_b we_on_a we_on_b WE tz_sense x_drive x_gate conveyor
 Xtia VDDA VSS vbn vbp VREF tz_sense OUT tz_gate tia
 Xtrim VDDA VDDD VSS vbn vbp tz_sense t0 t1 t2 t3 t4 t5 half trim_dac
-Xcomp VDDA VDDD VSS vbn vbp OUT VREF comp comparator
+Xcomp VDDA VDDD VSS vbn vbp OUT VREF we_on_b comp comparator
+
+* overload detectors
+Xoverload VDDA VDDD VSS vbn vbp CE x_drive OUT ce_rail x_limit out_rail overload
 
 * level shifters
 Xup_hi VDDA VDDD VSS we_hi we_hi_a we_hi_b level_up
@@ -44,6 +47,12 @@ Cw_t3 t3 VSS 20f
 Cw_t4 t4 VSS 20f
 Cw_t5 t5 VSS 20f
 Cw_half half VSS 20f
+Cw_ov_ce CE VSS 20f
+Cw_ov_drive x_drive VSS 20f
+Cw_ov_out OUT VSS 20f
+Cw_ce_rail ce_rail VSS 20f
+Cw_x_limit x_limit VSS 20f
+Cw_out_rail out_rail VSS 20f
 
 .ends
 

@@ -58,7 +58,10 @@ Xcell ce re we_cell set randles_held
 Cout out 0 10p
 Rout out 0 1meg
 Ccomp comp 0 5f
+Cce_rail ce_rail 0 5f
+Cx_limit x_limit 0 5f
+Cout_rail out_rail 0 5f
 
 Xcore vdda vddd 0 we re ce vcmd vweh vwel vref ibias out
 + we_hi we_on ce_on re_on t0 t1 t2 t3 t4 t5 half comp
-+ ca_sense ca_gate x_drive x_gate tz_sense tz_gate lemwell_core
++ ca_sense ca_gate x_drive x_gate tz_sense tz_gate ce_rail x_limit out_rail lemwell_core

@@ -18,6 +18,7 @@ Rclk clk_source clk 1k
 Rrst rst_source rst_n 1k
 Rsel sel_source we_sel 1k
 Cdone cal_done 0 5f
+Coverload overload 0 5f
 
 * electrode pins and cell
 Cwe we 0 20p
@@ -30,4 +31,4 @@ Xcell ce re we_cell randles
 Cout out 0 10p
 Rout out 0 1meg
 
-Xdut vdda vddd 0 we re ce vcmd vweh vwel vref ibias out clk rst_n we_sel cal_done lemwell
+Xdut vdda vddd 0 we re ce vcmd vweh vwel vref ibias out clk rst_n we_sel cal_done overload lemwell
