@@ -14,6 +14,9 @@ COMPARE_LEAD = 1
 FIRST_DECISIONS = (4, 20)
 LAST_DECISIONS = (14, 30)
 RECONNECT = 31
+SETTLE_FLOOR = 10e-6
+SETTLE_READINGS = (0.62, 0.80, 0.98)
+SETTLE_RATIO = 0.8
 
 
 def pulses(time, current, threshold):
@@ -93,6 +96,54 @@ def search_codes(table, release=None):
     return found
 
 
+def settled_level(readings):
+    """Where OUT settles, from three readings at equal spacing late in a trial, and whether the tail was extrapolated.
+
+    A tail that shrinks in one direction by SETTLE_RATIO or faster is extrapolated as a geometric one (Aitken). A
+    tail that turns or shrinks more slowly, as when the comparator kicks OUT near its threshold, cannot be
+    extrapolated from one cycle, so the last reading stands in for the final level. Steps under SETTLE_FLOOR count
+    as settled.
+    """
+    first, second = readings[1] - readings[0], readings[2] - readings[1]
+    if abs(first) <= SETTLE_FLOOR and abs(second) <= SETTLE_FLOOR:
+        return readings[2], True
+    ratio = second / first if first else 0.0
+    if not 0 < ratio <= SETTLE_RATIO:
+        return readings[2], False
+    return readings[2] + second * ratio / (1 - ratio), True
+
+
+def settling(table):
+    """OUT - VREF against the level it settles to with each trial code, at the edge that registers the comparator.
+
+    The trial code stays until the decision edge one cycle later, so its final level is extrapolated from three
+    readings late in that cycle, clear of the clock edges. Gives the worst distance over the decisions of both
+    searches, that decision's number counted from 1, and how many trials left OUT turning or not settling.
+    """
+    time, threshold = column(table, "time"), logic_threshold(table)
+    release = first_rise(time, column(table, "rst"), threshold)
+    edges = rising_edges(time, column(table, "clk"), threshold, release)
+    if len(edges) < SYNC_EDGES + LAST_DECISIONS[-1] + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after the reset release at {release * 1e6:.2f} us")
+    difference = [out - vref for out, vref in zip(column(table, "out"), column(table, "vref"))]
+
+    def reading(moment):
+        return window_mean(time, difference, moment - 20e-9, moment)
+
+    worst, where, number, turning = -1.0, 0, 0, 0
+    for first, last in zip(FIRST_DECISIONS, LAST_DECISIONS):
+        for decision in range(first, last + 1, 2):
+            number += 1
+            sample, decided = edges[SYNC_EDGES + decision - COMPARE_LEAD], edges[SYNC_EDGES + decision]
+            late = [reading(sample - 30e-9 + fraction * (decided - sample)) for fraction in SETTLE_READINGS]
+            final, extrapolated = settled_level(late)
+            turning += not extrapolated
+            distance = abs(reading(sample - 30e-9) - final)
+            if distance > worst:
+                worst, where = distance, number
+    return {"settle_mv": worst * 1e3, "settle_decision": where, "settle_turning": turning}
+
+
 def calibration(table):
     """Cycles, codes, offsets before and after the start-up search, and the X node during it."""
     time = column(table, "time")
@@ -128,6 +179,7 @@ def calibration(table):
     x_error = max(x_error, abs(level(table, "x", reconnect) - level(table, state, reconnect)))
     figures["x_error_mv"] = x_error * 1e3
     figures["x_swing_mv"] = x_swing * 1e3
+    figures.update(settling(table))
 
     for name in ("re", "ce"):
         inside = [value for moment, value in zip(time, column(table, name)) if release <= moment <= done]

@@ -27,6 +27,7 @@ STATE_NAMES = {"1": "hi", "0": "lo"}
 CURRENTS = (-10e-6, -5e-6, 0.0, 5e-6, 10e-6)
 OFFSET_SPAN_A = 0.45e-6
 OFFSET_STEP_A = 5e-9
+OUT_FULL_SCALE_V = 1.0
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -163,6 +164,28 @@ def agreement(model, transistors):
     return worst, details
 
 
+def out_agreement(model, transistors, full_scale_v=OUT_FULL_SCALE_V):
+    """Worst difference of OUT - VREF, model against transistors, at -10, 0 and +10 uA in both states, % of the output full scale.
+
+    The model keeps the transimpedance of its TIA block run, so an error in R_T shows here, where the readings' own
+    gains in agreement() hide it.
+    """
+    worst = 0.0
+    details = {}
+    for state in STATES:
+        _, pairs = transistors[state]
+        modelled = model.search(state)
+        for current, out in pairs:
+            if abs(abs(current) - GAIN_POINT_A) < 1e-6:
+                continue
+            difference = abs(model.out(current, state, modelled) - out) / full_scale_v * 100
+            details[f"{state}_{round(current * 1e6):+d}".replace("+0", "0")] = difference
+            worst = max(worst, difference)
+    if len(details) != 3 * len(STATES):
+        raise ModelError(f"the readout gave {sorted(details)}, not -10, 0 and +10 uA in each state")
+    return worst, details
+
+
 def read_raw(path):
     """Vector names and a (points, vectors) array from an ASCII raw file of one real plot."""
     try:
@@ -254,6 +277,7 @@ def main(argv=None):
             return 0
         transistors = transistor_readout(simulate("readout", READOUT_DECK, folder, args.header, args.netlist))
         worst, details = agreement(model, transistors)
+        out_worst, out_details = out_agreement(model, transistors)
         simulate("noise", NOISE_DECK, folder, args.header, args.netlist)
         noise, frequency, density, shares = noise_figures(folder / "noise.raw", float(args.temperature), model.tia.rt_ohm)
         write_noise_table(folder / "noise.txt", frequency, density, shares)
@@ -266,6 +290,8 @@ def main(argv=None):
     printed = {
         "agree_pct_fs": worst,
         **{f"agree_{key.replace('+', 'p').replace('-', 'm')}_pct_fs": value for key, value in details.items()},
+        "out_pct_fs": out_worst,
+        **{f"out_{key.replace('+', 'p').replace('-', 'm')}_pct_fs": value for key, value in out_details.items()},
         "rt_kohm": model.tia.rt_ohm / 1e3,
         "tia_offset_mv": model.tia.offset_v * 1e3,
         "comparator_offset_mv": model.comparator_offset_v * 1e3,

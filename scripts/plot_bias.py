@@ -11,29 +11,30 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
-from measure.bias import TOLERANCE, reach  # noqa: E402
+from measure.bias import TOLERANCE, ramps, window_end  # noqa: E402
 from measure.waves import column, read_table  # noqa: E402
 
 
 def bias_errors(table):
-    """(commands in V, E - Ecmd in mV) of one sweep."""
+    """(commands in V, E - Ecmd in mV) of one ramp."""
     commands = column(table, "ecmd")
     return commands, [(bias - command) * 1e3 for bias, command in zip(column(table, "bias"), commands)]
 
 
 def sweep(run):
-    """The sweeps of one bench run at +10 and -10 uA up to their first miss, and the last command held."""
+    """Both ramps of one bench run up to twice the tolerance past their reach, by current, and the window's end."""
+    found = sorted(Path(run).rglob("sweep.txt"))
+    if len(found) != 1:
+        raise MeasureError(f"expected one sweep.txt under {run}, found {len(found)}")
+    table = {name.lower(): values for name, values in read_table(found[0]).items()}
+    worst, _ = window_end(table)
     curves = {}
-    for name, label in (("plus.txt", "+10 uA"), ("minus.txt", "-10 uA")):
-        found = sorted(Path(run).rglob(name))
-        if len(found) != 1:
-            raise MeasureError(f"expected one {name} under {run}, found {len(found)}")
-        curves[label] = bias_errors(read_table(found[0]))
-    commands, other = curves["+10 uA"][0], curves["-10 uA"][0]
-    if len(other) != len(commands) or any(abs(a - b) > 1e-6 for a, b in zip(commands, other)):
-        raise MeasureError(f"{run}: the two sweeps step different commands")
-    held = reach(commands, [[error * 1e-3 for error in errors] for _, errors in curves.values()])
-    return {label: (commands[:held + 2], errors[:held + 2]) for label, (_, errors) in curves.items()}, commands[held]
+    for ramp in ramps(table).values():
+        commands, errors = bias_errors(ramp)
+        shown = next((index for index, error in enumerate(errors) if abs(error) > 2 * TOLERANCE * 1e3), len(errors) - 1)
+        label = "+10 uA" if column(ramp, "iwe")[0] > 0 else "-10 uA"
+        curves[label] = (commands[:shown + 1], errors[:shown + 1])
+    return dict(sorted(curves.items())), worst["reach"]
 
 
 def main(argv=None):
@@ -47,12 +48,12 @@ def main(argv=None):
     limit = TOLERANCE * 1e3
     for panel, run, state in zip(panels, (args.high, args.low), ("WE high", "WE low")):
         curves, held = sweep(run)
-        for (label, (commands, errors)), style in zip(curves.items(), ("o-", "s--")):
-            panel.plot(commands, errors, style, markersize=3, label=label)
+        for (label, (commands, errors)), style in zip(curves.items(), ("-", "--")):
+            panel.plot(commands, errors, style, linewidth=1, label=label)
         for level in (-limit, limit):
             panel.axhline(level, color="red", linewidth=0.8)
         panel.axvline(held, color="gray", linestyle=":", linewidth=0.8)
-        panel.set_title(f"{state}, held to {held:+.2f} V", fontsize=10)
+        panel.set_title(f"{state}, held to {held:+.3f} V", fontsize=10)
         panel.set_xlabel("bias command Ecmd (V)")
         panel.grid(alpha=0.3)
     panels[0].set_ylabel("E - Ecmd (mV)")

@@ -3,8 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from model.bench import (agreement, conveyor_parameters, dac_parameters, noise_figures, read_raw, readings_of,
-                         tia_parameters, transistor_readout)
+from model.bench import (agreement, conveyor_parameters, dac_parameters, noise_figures, out_agreement, read_raw,
+                         readings_of, tia_parameters, transistor_readout)
 from model.lemwell_model import (Conveyor, ModelError, Readout, Tia, TrimDac, integrated_noise, load, quadratic)
 from model.records import calibration_record, draws, drift, linearity
 
@@ -194,6 +194,38 @@ def test_agreement_is_the_worst_of_either_state_in_both_orders():
     # 2 mV at +10 uA is 20 nA, 0.2 % FS, in whichever state it sits
     assert agreement(model, skewed("hi"))[0] == pytest.approx(0.2, rel=1e-3)
     assert agreement(model, skewed("lo"))[0] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_out_agreement_catches_a_doubled_transimpedance_that_the_readings_hide():
+    transistors = transistor_readout(readout_log([1, 0, 0, 0, 0, 0], [1, 0, 0, 0, 0, 0]))
+    assert out_agreement(readout(), transistors)[0] == pytest.approx(0, abs=1e-9)
+    doubled = readout(rt=200e3)
+    assert agreement(doubled, transistors)[0] == pytest.approx(0, abs=1e-6)
+    # 10 uA through another 100 kOhm moves OUT by 1 V, the whole output full scale
+    worst, details = out_agreement(doubled, transistors)
+    assert worst == pytest.approx(100, rel=1e-6)
+    assert worst > 1
+    assert details["hi_0"] == pytest.approx(0, abs=1e-9)
+    assert details["lo_-10"] == pytest.approx(100, rel=1e-6)
+
+
+@pytest.mark.parametrize("state", ["hi", "lo"])
+def test_out_agreement_is_the_worst_of_either_state(state):
+    exact = transistor_readout(readout_log([1, 0, 0, 0, 0, 0], [1, 0, 0, 0, 0, 0]))
+    code, pairs = exact[state]
+    # 3 mV at -10 uA is 0.3 % of the 1 V output full scale
+    exact[state] = (code, [(current, out + (3e-3 if current == -10e-6 else 0.0)) for current, out in pairs])
+    worst, details = out_agreement(readout(), exact)
+    assert worst == pytest.approx(0.3, rel=1e-3)
+    assert details[f"{state}_-10"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_out_agreement_without_a_full_scale_point_fails():
+    exact = transistor_readout(readout_log([1, 0, 0, 0, 0, 0], [1, 0, 0, 0, 0, 0]))
+    code, pairs = exact["lo"]
+    exact["lo"] = (code, [pair for pair in pairs if pair[0] != 10e-6])
+    with pytest.raises(ModelError):
+        out_agreement(readout(), exact)
 
 
 def raw_file(path, names, rows):

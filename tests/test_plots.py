@@ -7,11 +7,15 @@ from tables import integrator_margin, loop_table, write
 
 
 def bias_run(folder, commands, plus, minus):
-    """plus.txt and minus.txt of a bias sweep, with E - Ecmd in volts at each command."""
+    """sweep.txt of a bias run: a ramp at +10 uA, the return, and a ramp at -10 uA, with E - Ecmd in volts."""
     folder.mkdir()
-    for name, errors in (("plus.txt", plus), ("minus.txt", minus)):
-        write(folder / name, {"ecmd": commands, "bias": [c + e for c, e in zip(commands, errors)],
-                              "iwe": [1e-5] * len(commands)})
+    columns = {name: [] for name in ("ecmd", "bias", "iwe", "re_pin", "ce_pin", "supply", "pass")}
+    for number, errors, current in ((1, plus, 10e-6), (0, [0.0], 0.0), (2, minus, -10e-6)):
+        points = commands if number else commands[-1:]
+        for command, error in zip(points, errors):
+            for name, value in zip(columns, (command, command + error, current, 0.5, 0.49, 3.0, number)):
+                columns[name].append(value)
+    write(folder / "sweep.txt", columns)
     return folder
 
 
@@ -20,7 +24,7 @@ def stab_run(folder, poor):
     folder.mkdir()
     for number in (1, 2):
         loop_table(folder / f"case{number}", unity=1e5, second_pole=1e5 if number == poor else 1e7)
-    (folder / "run.log").write_text("case 1: we_hi 1, cell current 10u\ncase 2: we_hi 0, cell current -10u\n")
+    (folder / "run.log").write_text("case 1: we_hi 1, cell current 10u\ncase 2: we_hi 0, cell current -10u\ncases = 2\n")
     return folder
 
 
@@ -30,25 +34,26 @@ def test_bias_error_is_in_millivolts_with_its_sign():
     assert errors == pytest.approx([5.0, -2.5])
 
 
-def test_a_sweep_stops_after_its_first_miss(tmp_path):
-    commands = [2.1, 2.15, 2.2, 2.25, 2.3]
-    run = bias_run(tmp_path / "run", commands, [0.001, 0.002, 0.004, 0.02, 0.3], [0.0, -0.001, -0.003, -0.005, -0.2])
+def test_a_sweep_stops_past_twice_the_tolerance(tmp_path):
+    commands = [2.1, 2.15, 2.2, 2.25, 2.3, 2.35]
+    run = bias_run(tmp_path / "run", commands, [0.001, 0.002, 0.004, 0.014, 0.03, 0.3], [0.0, -0.001, -0.003, -0.005, -0.025, -0.2])
     curves, held = sweep(run)
-    assert held == pytest.approx(2.2)
-    assert curves["+10 uA"][0] == pytest.approx([2.1, 2.15, 2.2, 2.25])
-    assert curves["-10 uA"][1] == pytest.approx([0.0, -1.0, -3.0, -5.0])
+    assert held == pytest.approx(2.2 + 0.05 * 0.6)
+    assert curves["+10 uA"][0] == pytest.approx([2.1, 2.15, 2.2, 2.25, 2.3])
+    assert curves["-10 uA"][1] == pytest.approx([0.0, -1.0, -3.0, -5.0, -25.0])
 
 
 def test_a_missing_sweep_fails(tmp_path):
-    run = bias_run(tmp_path / "run", [2.1, 2.15], [0.0, 0.0], [0.0, 0.0])
-    (run / "minus.txt").unlink()
+    run = bias_run(tmp_path / "run", [2.1, 2.15], [0.0, 0.02], [0.0, 0.02])
+    (run / "sweep.txt").unlink()
     with pytest.raises(MeasureError):
         sweep(run)
 
 
-def test_sweeps_of_different_commands_fail(tmp_path):
-    run = bias_run(tmp_path / "run", [2.1, 2.15], [0.0, 0.0], [0.0, 0.0])
-    write(run / "minus.txt", {"ecmd": [2.1, 2.2], "bias": [2.1, 2.2], "iwe": [-1e-5, -1e-5]})
+def test_a_sweep_with_one_ramp_fails(tmp_path):
+    run = bias_run(tmp_path / "run", [2.1, 2.15], [0.0, 0.02], [0.0, 0.02])
+    write(run / "sweep.txt", {"ecmd": [2.1, 2.15], "bias": [2.1, 2.13], "iwe": [1e-5, 1e-5], "re_pin": [0.5, 0.5],
+                              "ce_pin": [0.5, 0.5], "supply": [3.0, 3.0], "pass": [1, 1]})
     with pytest.raises(MeasureError):
         sweep(run)
 
