@@ -84,14 +84,20 @@ Pins
    * - CAL_DONE
      - digital out
      - VDDD
-     - both trim codes stored, cell closed
+     - both trim codes stored and the cell closed, low whenever the cell is open
+   * - OVERLOAD
+     - digital out
+     - VDDD
+     - the bias or the reading cannot be trusted (see Overload flag)
 
 Operation
 ---------
 
 The cell is open while RST_N is low: the CE switch and the WE force switch are off, the control amplifier follows VCMD, and the conveyor senses X on its own side of the WE switch. RST_N must stay low until VDDA, VDDD and IBIAS are up and for 80 us after VDDA, because the trim DAC's reference takes about 30 us to settle from power-up. The system testbench releases RST_N 79 us after VDDA reaches its level.
 
-On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one. For each bit it sets the trial code on one clock edge, registers the comparator output on the next and decides on the edge after, so a bit takes two cycles and the TIA and comparator have one cycle to settle. The comparator output is asynchronous and passes through that one register before any decision. During the search the trim DAC carries an extra half step (the logic's ``half`` output), so the stored code rounds to the nearest step. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell, switches the Y level and the code, waits four cycles and closes the cell again. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset, and the host moves VCMD by VWEL - VWEH together with WE_SEL so that the bias does not move.
+On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one. For each bit it sets the trial code on one clock edge, registers the comparator output on the next and decides on the edge after, so a bit takes two cycles and the TIA and comparator have one cycle to settle. The comparator output is asynchronous and passes through that one register before any decision. During the search the trim DAC carries an extra half step (the logic's ``half`` output), so the stored code rounds to the nearest step. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell and drops CAL_DONE on the first edge that sees it past the synchroniser, switches the Y level and the code, waits four cycles and closes the cell again, with CAL_DONE. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset. The host moves VCMD by VWEL - VWEH only after CAL_DONE has fallen, because the cell stays closed in the old state for about two clock cycles while WE_SEL passes the synchroniser.
+
+The comparator's second stage runs only while the cell is open, where the search needs it. With the cell closed its output is held low, so that it cannot toggle with OUT near VREF and couple into the shared bias of the loops.
 
 .. list-table:: Start-up timing, 1 MHz clock
    :header-rows: 1
@@ -116,7 +122,7 @@ The transimpedance Rt is not trimmed. It follows the res_high_po feedback resist
 Electrical characteristics
 --------------------------
 
-The table is written by ``scripts/datasheet_table.py`` from the sign-off run named in its last column (``spec/values.csv`` and ``report.json`` of ``signoff run signoff/lemwell.toml``) and the rows of ``signoff/lemwell.toml`` and the limits file that it includes. Each value is the worst of the corner's runs: the largest under an upper limit, the smallest over a lower one, and for mismatch rows the worst of the samples unless the row names a statistic. All corners are at VDDA = 3.0 V: tt at 27 C, ss_cold (ss, 0 C, passives high) and ff_hot (ff, 70 C, passives low). The source column says whether the figure comes from the transistors (the drawn conveyor from its extracted netlist, the other blocks from their schematics with estimated wire loads), from the model compared with the transistors, from the RTL, or from the flow. A row that a corner does not run is left blank there.
+The tables below are written by ``scripts/datasheet_table.py`` from one sign-off run of ``signoff/lemwell.toml``, whose report, verdict, date and commit the title of the second table gives. The corners are those of the configuration, in its order, and the vdd column is VDDA. Each value is the worst of the corner's runs, which is the one with the least margin to its limit. For mismatch rows it is the worst of the samples unless the row names a statistic. A row that a corner does not run is left blank there, and a row that gave no value reads not measured. The conditions column gives only what the configuration sets for the row (a changed supply, the mismatch samples), and the parameter's description gives the rest. The source column gives the netlist that the sign-off records for the row. It reads schematic where at least one block of the testbench is simulated from its schematic with estimated wire loads, and extracted where every block comes from its layout. The drawn conveyor is simulated from its extracted netlist in every testbench that holds it. The model, logic and flow rows name their own bench.
 
 .. electrical characteristics, generated by scripts/datasheet_table.py: do not edit by hand
 
@@ -383,12 +389,38 @@ Supply current
 
 The row iq gives the quiescent current of both supplies at 3.3 V, typical, after calibration with the clock running, taken from a transient because a failed operating point would leave the latches unknown.
 
+Overload flag
+-------------
+
+Three detectors of the ``overload`` block watch CE and OUT for a rail and the conveyor's X drive (the pass gate) for VDDA. Each is a 4/2 um transistor whose source sits on the watched node and whose gate comes from a replica biased by 1 uA through 150 kOhm of res_high_po, so it trips about 0.15 V from the rail, and each drives VDDD gates from a 0.5 uA load. CE near a rail means that the control loop has no compliance left, the pass gate near VDDA means that X cannot source the cell current, and OUT near a rail means that the reading is clipped. The pass gate needs no detector toward VSS, because at -30 uA it still sits at 0.16 V and X holds. The block draws 2.1 to 2.3 uA from VDDA at 3.0 V. The logic synchronises the detectors, asserts OVERLOAD after four consecutive samples with any detector set and releases it after four clear ones, so the flag follows a condition by about 6 to 7 us at 1 MHz.
+
+.. list-table:: Detector trip points, distance from the rail (``overload_tb``, ``signoff sim`` on 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - toward VSS
+     - toward VDDA
+   * - tt
+     - 203 mV
+     - 194 mV
+   * - ss_cold
+     - 223 mV
+     - 198 mV
+   * - ff_cold
+     - 177 mV
+     - 177 mV
+   * - ff_hot
+     - 187 mV
+     - 188 mV
+
+The ``overload`` testbench runs the whole circuit with its logic. Inside the window (E = +2.2 V and +0.5 V in the high state, +0.5 V and -1.2 V in the low state, each at -10, 0 and +10 uA) the flag must stay low. Outside compliance it must rise within 10 us: OUT clipped at +/-18 uA, CE forced past each rail by 100 kOhm of extra solution resistance, and X unable to source with 42 uA drawn from the WE. The bench cell keeps the 1 kOhm solution resistance and replaces the double layer by its Faradaic source, because a 2.6 uF double layer charged while the cell is open drives tens of microamps through Ru at each closure. At ff the transimpedance is about 87 kOhm, so +/-15 uA leaves OUT 0.2 V from the rail and the flag rightly low, which is why the clipped cases use +/-18 uA. Only the +/-10 uA range exists so far.
+
 Bias window
 -----------
 
 .. image:: bias_error.png
 
-The bias rows step the command until the bias first misses 10 mV at +10 uA or -10 uA, so the figures are the real reach. The plot gives the bias error against the command near each end of the window at tt (``make plots`` of 2026-12-23, ``scripts/plot_bias.py``). Inside the window the error stays within 0.21 mV (*Cell range*).
+The bias testbenches solve one operating point at zero cell current and then ramp the command slowly at +10 uA and at -10 uA on the DC equivalent of the bench cell, and the reach is the command at which the bias first misses 10 mV, interpolated. At tt the window ends at +2.687 V, with RE 22.8 mV above VSS and CE 12.8 mV above VSS, and at -1.579 V, with RE 31.3 mV below VDDA and CE 21.3 mV below VDDA (``signoff sim`` of ``bias_hi`` and ``bias_lo`` on 2026-12-23). These ends lie outside the pins' 0.3 to 2.7 V, so the guaranteed window is the specification's -1.2 V to +2.2 V, and the reach shows its margin. Each run costs 12 to 24 CPU seconds. The plot gives the bias error against the command near each end of the window at tt (``make plots``, ``scripts/plot_bias.py``).
 
 Output range
 ------------
@@ -405,12 +437,14 @@ Loop stability
 
 .. image:: loop_gain.png
 
-The plot gives the loop gain of the control, conveyor and TIA loops at tt, each in its case of least margin, from the stability testbenches (``make plots`` of 2026-12-23, ``scripts/plot_loops.py``). The conveyor's measured loop gain rises back to about 0 dB between 50 and 100 MHz with its phase near -300 degrees. The voltage injection at the large pass gate probably causes it, and no double-injection measurement has been made to confirm that.
+Each loop is broken at its own pins of the analog core and measured by double injection. One AC run drives a series voltage source and gives Tv, a second injects a current into the break node and gives Ti, and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), from 0.1 Hz to 1 GHz. Every crossing of 0 dB is read and the least phase margin is reported, with the gain margin wherever the phase crosses -180 degrees, which must be 10 dB or more. A loop whose phase reaches -180 degrees while |T| is 1 or more fails. The control and conveyor testbenches meet every WE state, Ru and cell current together, with each command of 0.3, 0.5, 1.5 and 2.6 V in at least one case, and the conveyor also runs Ru = 10 MOhm, the WE pin alone and the open cell in both states. Every case crosses 0 dB once. The plot gives the loop gain of each loop at tt in its case of least margin (``make plots``, ``scripts/plot_loops.py``).
+
+A kick testbench puts 20 fC into the TIA summing node and into the WE in each state at E = +0.5 V and zero current, and OUT must ring by less than 0.1 mV from 18 us after the kick (row kick_ringing).
 
 Conveyor headroom
 -----------------
 
-Every device in the conveyor's signal path stays in saturation in both WE states at both ends of full scale. The table gives Vds - Vdsat in millivolts at tt, and the least value over tt, ss_cold, ff_hot and the crossings ss at 70 C and ff at 0 C, all at VDDA = 3.0 V. The figures come from the ``conveyor_headroom`` testbench, run by ``signoff sim`` on the schematic on 2026-12-23. In the high state the X-leg cascode MPXQ is a switch, and in the low state the replica and its sinks are switched off. Each first-stage pair idles in the state that uses the other.
+Every device in the conveyor's signal path stays in saturation in both WE states at both ends of full scale. The table gives Vds - Vdsat in millivolts at tt, and the least value over tt, ss_cold, ff_cold, ff_hot and the crossing ss at 70 C, all at VDDA = 3.0 V. The figures are taken from the conveyor's extracted netlist (capacitance only) by the ``conveyor_headroom`` testbench, run by ``signoff sim`` on 2026-12-23 on the layout of this release. The testbench finds the units of each schematic device in the extracted netlist by type, gate net and drain and source nets, and fails when a device's units do not add up to its drawn width. A device drawn as several units (MPX and MPZ as 16, MPQ and MPXQ as 25, MM1 and MM2 as 12) is given by its worst unit. At tt the extracted figures lie within 10 mV of the schematic's. In the high state the X-leg cascode MPXQ is a switch, and in the low state the replica and its sinks are switched off. Each first-stage pair idles in the state that uses the other.
 
 The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high state, because VDDA - VWEH leaves them 0.3 V and their overdrive is set by vbp. In the low state the second-stage NMOS (MN5) is the tightest, because its drain is the pass gate, about one gate-source voltage below X.
 
@@ -427,85 +461,85 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - least (where)
    * - MPX
      - X-leg bias
-     - 162
+     - 161
      - 153
-     - 861
-     - 860
-     - 139 (ss at 70 C, high, +10 uA)
+     - 887
+     - 887
+     - 138 (ss at 70 C, high, +10 uA)
    * - MPXQ
      - X-leg cascode
      - switch
      - switch
-     - 515
-     - 490
-     - 298 (ff_hot, low, +10 uA)
+     - 484
+     - 459
+     - 267 (ff_hot, low, +10 uA)
    * - MPZ
      - Z-leg bias
-     - 150
-     - 142
-     - 860
-     - 860
-     - 138 (ff_hot, high, +10 uA)
+     - 172
+     - 164
+     - 886
+     - 886
+     - 158 (ss at 70 C, high, +10 uA)
    * - MPQ
      - Z-leg cascode
-     - 1116
-     - 1124
-     - 403
-     - 403
-     - 209 (ff_hot, low, -10 uA)
+     - 1090
+     - 1098
+     - 372
+     - 372
+     - 178 (ff_hot, low, -10 uA)
    * - MPR
      - replica
-     - 956
-     - 956
+     - 955
+     - 955
      - off
      - off
-     - 827 (ff_hot, high, -10 uA)
+     - 826 (ff_hot, high, -10 uA)
    * - MNR
      - replica sink
-     - 1492
-     - 1501
+     - 1502
+     - 1510
      - off
      - off
-     - 1407 (ss_cold, high, -10 uA)
+     - 1419 (ss_cold, high, -10 uA)
    * - MNY
      - Z-leg replica sink
-     - 1359
-     - 1359
+     - 1364
+     - 1364
      - off
      - off
-     - 1335 (ss at 70 C, high, -10 uA)
+     - 1341 (ss at 70 C, high, -10 uA)
    * - MPP
      - pass device
-     - 1668
-     - 1802
+     - 1667
+     - 1799
      - 348
-     - 494
+     - 492
      - 304 (ss_cold, low, -10 uA)
    * - MM1
      - mirror input
      - 227
-     - 341
-     - 222
-     - 329
-     - 201 (ss_cold, low, -10 uA)
+     - 339
+     - 221
+     - 328
+     - 200 (ss_cold, low, -10 uA)
    * - MC1
      - mirror input cascode
-     - 462
-     - 344
-     - 467
-     - 358
-     - 194 (ff_hot, high, +10 uA)
+     - 463
+     - 346
+     - 468
+     - 360
+     - 196 (ff_hot, high, +10 uA)
    * - MM2
      - mirror output
-     - 229
-     - 343
+     - 228
+     - 341
      - 223
-     - 331
-     - 202 (ss_cold, low, -10 uA)
+     - 329
+     - 201 (ss_cold, low, -10 uA)
    * - MC2
      - mirror output cascode
      - 1018
-     - 998
+     - 999
      - 1018
      - 1002
      - 931 (ff_hot, high, +10 uA)
@@ -515,25 +549,25 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - 250
      - idle
      - idle
-     - 222 (ss_cold, high, -10 uA)
+     - 223 (ss_cold, high, -10 uA)
    * - MN2
      - X buffer NMOS pair
      - 268
      - 267
      - idle
      - idle
-     - 235 (ss_cold, high, +10 uA)
+     - 236 (ss_cold, high, +10 uA)
    * - MP3
      - NMOS pair load
-     - 1037
-     - 1037
+     - 1036
+     - 1036
      - idle
      - idle
-     - 922 (ff_hot, high, -10 uA)
+     - 921 (ff_hot, high, -10 uA)
    * - MP4
      - NMOS pair load
-     - 1020
-     - 1020
+     - 1019
+     - 1019
      - idle
      - idle
      - 896 (ff_hot, high, -10 uA)
@@ -543,28 +577,28 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - 1227
      - idle
      - idle
-     - 1199 (ss_cold, high, -10 uA)
+     - 1200 (ss_cold, high, -10 uA)
    * - MP1
      - X buffer PMOS pair
      - idle
      - idle
-     - 1481
-     - 1481
-     - 1426 (ff_hot, low, -10 uA)
+     - 1479
+     - 1479
+     - 1425 (ff_hot, low, -10 uA)
    * - MP2
      - X buffer PMOS pair
      - idle
      - idle
+     - 1522
      - 1523
-     - 1524
-     - 1478 (ff_hot, low, -10 uA)
+     - 1477 (ff_hot, low, -10 uA)
    * - MN3
      - PMOS pair load
      - idle
      - idle
      - 791
      - 791
-     - 713 (ff_hot, low, -10 uA)
+     - 712 (ff_hot, low, +10 uA)
    * - MN4
      - PMOS pair load
      - idle
@@ -581,16 +615,16 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - 236 (ss_cold, low, -10 uA)
    * - MP5
      - second stage
-     - 1162
-     - 1084
-     - 2535
-     - 2445
-     - 927 (ff_hot, high, +10 uA)
+     - 1161
+     - 1085
+     - 2534
+     - 2446
+     - 928 (ff_hot, high, +10 uA)
    * - MN5
      - second stage
      - 1511
-     - 1588
-     - 218
+     - 1587
+     - 219
      - 308
      - 125 (ss_cold, low, -10 uA)
    * - MPC
@@ -599,7 +633,7 @@ The X-leg and Z-leg bias PMOS (MPX, MPZ) are the tightest devices in the high st
      - 1462
      - 1462
      - 1462
-     - 1402 (ss at 70 C, high, -10 uA)
+     - 1401 (ss at 70 C, high, -10 uA)
    * - MNC
      - mirror cascode bias
      - 937
@@ -699,9 +733,9 @@ Layout
 
 .. image:: conveyor_layout.png
 
-The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 453 x 144 um (65,267 um2 in the conveyor configuration of the CI run of 2026-12-23 at commit 97553f3, which also found no DRC error and an LVS match). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
+The conveyor is drawn by ``layout/conveyor.tcl``, a Magic script that places the kit's own g5v0d10v5 devices, MIM capacitors and res_high_po resistors through the kit's generators and draws every wire explicitly. It occupies 527 x 168 um (88,419 um2 in the conveyor configuration run on 2026-12-23 on the layout of this release, which also found no DRC error and an LVS match). The picture is drawn from the script's GDS by ``scripts/plot_layout.py`` (``make layout-png``).
 
-The devices stand in four rows around two routing channels. The matched devices are split into equal units and interleaved with a dummy at each end: MPX with MPZ and MM1 with MM2 as ABBAABBA, and MC1 with MC2, MN1 with MN2, MP1 with MP2, MP3 with MP4, MN3 with MN4 and MNR with MNY as ABBA. The Z-leg cascode MPQ is 25 units of the replica's size, placed 12 and 13 on either side of the replica MPR. Each PMOS sits in an n-well tied to its own source, and devices with the same source share one well. The Miller capacitors have their bottom plates on the zero-resistor side (zh, zl) and CY on VSS. The arrays are interleaved in one dimension only, and MPR is one unit off the centre of MPQ.
+The devices stand in four rows around two routing channels. The matched devices are split into equal units and interleaved with a dummy at each end: MPX with MPZ and MM1 with MM2 as ABBAABBA, and MC1 with MC2, MN1 with MN2, MP1 with MP2, MP3 with MP4, MN3 with MN4 and MNR with MNY as ABBA. The Z-leg cascode MPQ and the X-leg cascode MPXQ are 25 units each of the replica's size, interleaved in groups of five, with the replica MPR in the middle between a dummy on each side at the array pitch. Each PMOS sits in an n-well tied to its own source (the switches MSD and MZH to the side that they share with a bias or resistor node), and devices with the same source share one well. The Miller capacitors have their bottom plates on the zero-resistor side (zh, zl) and CY on VSS. The nets of the Miller capacitors leave the routing channel before the capacitors and reach their plates in lanes below them, so no track runs under a capacitor. The arrays are interleaved in one dimension only.
 
 .. image:: logic_layout.png
 

@@ -143,10 +143,64 @@ These cases came up while the model, the logic's own testbenches and the flow we
      - No change. The system bench changes WE_SEL at +0.8 V and its low-state reading meets the function row, but the order of the switches within that edge was not measured.
      - ``system`` (row ``function``)
    * - The conveyor's measured loop gain rises back to about 0 dB between 50 and 100 MHz with its phase near -300 degrees in every ``stab_conveyor`` case at tt.
-     - open
-     - Not resolved. Its phase is far from -180 degrees there, and the voltage injection at the large pass gate probably causes it. A double-injection measurement has not been made.
-     - ``stab_conveyor`` (``make plots``, ``doc/loop_gain.png``)
+     - closed
+     - It was the ratio of source to load impedance at the pass gate, which voltage injection alone reads into the loop gain. Every loop is now measured by double injection, and every case of every stability testbench crosses 0 dB once.
+     - ``stab_control``, ``stab_conveyor``, ``stab_tia``
    * - With a CE-to-RE resistance of 100 kOhm the control loop keeps only 43 to 44 degrees at the ends of the window, and at 1 MOhm and above no case holds.
      - limit
      - No change, because the specified cell (1 kOhm) keeps 92 degrees or more. The datasheet states the cell range.
      - ``make cell-range`` (*Cell range*)
+
+Review of the built design
+--------------------------
+
+The built design, with the conveyor extracted, was reviewed by operating-point, AC, double-injection and transient runs, and the additions of *Lemwell architecture* (the +/-1 uA range, the overload flag, the waveform DAC and sequencer, the fourth corner) by reading and arithmetic. The fixes of the cases below are built unless the entry says otherwise. The figures come from ``signoff sim`` runs of the named testbenches on 2026-12-23 with the conveyor extracted, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff and 0 C, WE low, E = +0.5 V and zero cell current, a 20 fC kick into the TIA summing node started a 2.54 MHz oscillation of 13 mV peak-to-peak at OUT that did not decay, while every loop read a plain margin alone.
+     - serious
+     - The comparator, sitting at its threshold whenever the current is zero, toggled with OUT and kicked the shared vbn line (see the failure notes). Its second stage is off while the cell is closed, and its bias comes through a 200 kOhm and 2 pF filter. The ff corner at 0 C (ff_cold) runs every row. The kick now leaves under 2e-6 mV of ringing at ff_cold, against 13.06 mV before.
+     - ``kick`` (row ``kick_ringing``) at every corner
+   * - With the WE carrying only its 20 pF pin, the conveyor loop had 43.2 degrees at ff_hot in the low state, and a 10 mV step at Y overshot by 33 %.
+     - serious
+     - The low-state nulling resistor is 20 kOhm (was 15 kOhm) with the cell closed, which puts its zero under the light-load crossover. The pin alone and Ru = 10 MOhm are cases of ``stab_conveyor`` in both states, and the least margin there is 53.4 degrees (ff_hot, low state).
+     - ``stab_conveyor`` (rows ``pm_conveyor``, ``gm_conveyor``)
+   * - The open cell had 5.6 dB of gain margin in the low state, no row checked gain margin, and the drawn conveyor lost about 10 degrees to wiring capacitance on n1, p1, zh, zl, gp and gn.
+     - serious
+     - A resistor in parallel with each nulling resistor is switched in while the cell is open (MZH, MZL), because the open cell's light load wants a lower zero than the dry electrode. Every loop is measured by double injection with every crossing and its gain margin, which must be 10 dB or more. The Miller capacitors' nets now reach them in lanes below the capacitors, so no track runs under a MIM and the zh to zl coupling of 11.7 fF is gone. The y to p1 and y to n1 couplings (22.4 and 10.5 fF) were traced to the drain and gate bars inside the input devices MP2 and MN2, since moving the y track changed neither, and they stay. The least conveyor gain margin is now 11.7 dB (ss_cold, dry electrode, low state).
+     - ``stab_control``, ``stab_conveyor``, ``stab_tia`` (rows ``gm_control``, ``gm_conveyor``, ``gm_tia``)
+   * - MSD's n-well was on gp, 73 mV below its p+ at vbp in the high state. The drawn MPQ and MPXQ differed from the schematic's single devices, which changed the sign of the extracted Z offset, and the replica MPR had no dummies.
+     - serious
+     - MSD's well is on vbp. The schematic carries MPQ and MPXQ as 25 units of 4/1 each, interleaved in groups of five and two around MPR, which has a dummy at the array pitch on each side. The headroom testbench finds each device's units in the extracted netlist and reports the worst unit.
+     - ``conveyor`` configuration (DRC, LVS, row ``x_follow``), ``conveyor_tb``, ``conveyor_headroom``
+   * - The fine range cannot reuse the coarse search, and a fine search within the 40-cycle start-up cannot settle.
+     - serious
+     - Not built yet. The fine range and its search are listed in ``signoff/pending``.
+     - rows ``cal_residual_fine_*``, ``cal_cycles_fine``, ``tia_loop`` (pending)
+   * - AUTO_WE in DAC codes mixed two frames, and a register write through a CLK-sampled port cost too much simulation.
+     - serious
+     - Not built yet. The waveform DAC, the serial port and the sequencer are listed in ``signoff/pending``.
+     - rows ``wave_inl``, ``wave_track``, ``wave_handover``, ``wave_dnl`` (pending)
+   * - The bias sweeps cost about 140 CPU seconds a run, 66 runs, and the reach of 2.68 V and -1.57 V lies where RE comes within 22 mV of VSS and 30 mV of VDDA.
+     - serious
+     - The bias testbenches solve one operating point at zero current, then ramp the command at +10 and -10 uA on the cell's DC equivalent and read the first miss of 10 mV. A run costs 12 to 24 CPU seconds, and each prints RE's and CE's distance from the rail at the reach. The datasheet states the window with those conditions.
+     - ``bias_hi``, ``bias_lo`` (``reach_v``, ``re_rail_mv``, ``ce_rail_mv``, ``cpu_s``)
+   * - With the +/-1 uA range, overload_false at +/-10 uA in the fine range would ask OUT for 10 V.
+     - moderate
+     - Each range is benched at its own full scale. Only the +/-10 uA range exists yet.
+     - ``overload`` (rows ``overload_false``, ``overload_missed``)
+   * - CAL_DONE stayed high while the cell was open after a WE_SEL change, and a host that moved VCMD with WE_SEL drove 28 uA and then -141 uA through the cell.
+     - moderate
+     - CAL_DONE falls on the edge that opens the cell after a WE_SEL change, and the host moves VCMD only after it has fallen, as the system testbench does.
+     - ``logic`` (row ``logic_bench``), ``system``
+   * - The model row took each side's gain from its own readings, so a factor of 2 in the model's R_T left it unmoved.
+     - moderate
+     - A row of the project holds the model's OUT against the transistors' OUT at -10, 0 and +10 uA in both states, in % of the 1 V output full scale, with R_T from the TIA's block run. A test shows that a doubled R_T reads 100 % FS there.
+     - ``model`` (row ``model_out``)

@@ -62,3 +62,23 @@ The first model bench gave identical figures in both WE states, because ``if $st
 Negative noise at ss_cold
 -------------------------
 In the first whole CI run with the model, the model bench stopped at ss_cold because three parts of its noise run were undefined. They are the thermal noise of the NMOS switches that ``we_hi`` turns fully on in the conveyor's replica and sink legs (the kit's model gives them negative thermal noise there), and the bench had been written to fail on any undefined density. The readout's own density was defined and the other devices' noise summed to within 0.2 % of it. The bench now counts such parts, leaves them out of the block shares, and fails only if the readout's density or the feedback resistor's is undefined.
+
+Limit cycle through the comparator's bias
+-----------------------------------------
+At ff and 0 C with the cell closed, WE low, E = +0.5 V and zero cell current, a 20 fC kick into the TIA summing node or the WE started a 2.54 MHz oscillation of 13 mV peak-to-peak at OUT that did not decay (``kick`` at ff_cold on the design of commit 9fae272: 13.06 mV and 13.00 mV from 18 to 28 us after the kick, against about 1e-6 mV in the high state and at tt). Every loop read a plain margin there by voltage injection (control 99 degrees, conveyor 62 degrees, TIA 59 degrees), so no single loop was unstable. Opening the control loop or the TIA loop at AC stopped it, opening the conveyor loop did not, and with the comparator's input moved off OUT or its bias line vbn buffered it stopped too. The comparator sits at its threshold whenever the cell current is zero after calibration, so it toggled rail to rail at every swing of OUT, and each edge kicked the shared vbn line through the drains of its tail and pull-down devices. The kick moved the bias of the TIA and the control amplifier, and OUT crossed VREF again. A 200 kOhm and 2 pF filter on the comparator's vbn alone left 4.05 mV of ringing. The comparator's second stage is now switched off by ``en`` (the WE force switch's open phase) whenever the cell is closed, and it keeps the filter, which calms the bias during the search. The ringing is now under 2e-6 mV at ff_cold in every case.
+
+Drawn units missing from the schematic
+--------------------------------------
+The schematic carried MPQ and MPXQ as single 100 um devices, while the layout draws MPQ as 25 units of 4/1 and MPXQ as four fingers of 25 um, so the extracted Z offset had the opposite sign of the schematic's (+14.0 against -16.9 nA in the high state, +14.8 against -2.2 nA in the low state) and the sensitivity to VWEH was +154 against -151 nA/V. The schematic now carries both as 25 units of 4/1, and the layout interleaves them in groups of five around the replica. ``conveyor_tb`` at tt on 2026-12-23 gives +19.7 nA (high) and -2.2 nA (low) on the schematic and +14.3 nA and -2.3 nA on the extracted netlist, and +199 and +157 nA per volt of VWEH. The extracted high-state sensitivity is +118, +84 and +244 nA/V at ss_cold, ff_cold and ff_hot. MSD's n-well sat on gp, 73 mV below its p+ at vbp in the high state, and is now on vbp.
+
+Gain margin of the open cell and the dry electrode
+--------------------------------------------------
+Measured by double injection, the open cell had 6.7 dB of gain margin at tt and 7.9 dB at ff_cold in the low state (``stab_conveyor``, extracted conveyor), and the WE carrying only its pin had 43.2 degrees at ff_hot. The nulling resistor's zero serves both cases in opposite directions: with X lightly loaded the loop crosses near the amplifier's gain-bandwidth and the zero flattens |T| where the phase reaches -180 degrees, while the dry electrode's follower pole near its crossover wants the zero low. Trials on the schematic at tt, ss_cold, ff_cold and ff_hot showed no single resistor that met 10 dB and 45 degrees in both (15 kOhm: 8.8 dB open, 10 kOhm: 41 degrees dry at tt). A capacitor of 10 pF on X improved the open cell but cost the dry electrode 10 degrees. A second resistor in parallel with each nulling resistor is now switched in while the cell is open, and the low-state resistor is 20 kOhm with the cell closed. An open-cell value of about 6 kOhm was tried first and lost gain margin again at ff_hot (9.3 dB), because the phase then falls faster near 8 MHz. The extracted conveyor now keeps 53.4 degrees and 11.7 dB or more over its 18 cases at the four corners. The y to n1 and y to p1 couplings that the review named are inside the input devices' own drain and gate bars, because moving the y track left both unchanged (22.4 and 10.5 fF), and they were kept.
+
+Overload testbench cells
+------------------------
+The first overload testbench used the 2.6 uF double layer charged to each case's bias while the cell was open. About 10 mV between the forced charge and the loops' own X and RE then drove 10 uA through Ru = 1 kOhm at each closure, decaying over Ru Cdl = 2.6 ms, so the WE current read 20 uA instead of 10 uA and put X at its source limit inside the window. A 1 nF microelectrode cell turned the control loop's settling of RE into about 50 % overshoot of the WE current. The testbench cell now keeps the solution resistance and the Faradaic source alone. A CE held at a rail stays there about 4 us after the condition ends and then slews back at about 0.46 V/us, so the testbench leaves 9 to 12 us between the cases outside compliance.
+
+Bias sweeps at +10 uA
+---------------------
+On mismatch samples at ss_cold the operating point of the bias testbenches at +10 uA failed gmin and source stepping and fell back to ngspice's transient start (36 to 62 CPU seconds), and one sample converged to a false point with WE at 0.23 V. The bias testbenches now solve the operating point at zero current and raise the current inside a slow transient ramp on the cell's DC equivalent. The same kind of false first operating point met the control loop's testbench once at ss_cold (case 11, low state, VCMD = 2.6 V, +10 uA), where the voltage-injection run found the loop dead at 0.1 Hz and the current-injection run of the same case did not. The shared injection step now solves such a dead start once more, and a loop that is still dead fails.

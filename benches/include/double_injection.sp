@@ -15,7 +15,7 @@ let tv = -v(loop_break) / v($loop_gate)
 * dead (seen once at ss_cold), so a dead start is solved once more from that point. A loop that is
 * still dead fails in the measure.
 if mag(tv[0]) < 1
-  echo "case $n: the voltage run started with |Tv| below 1, solved again"
+  echo "dead start after case $n: the voltage run began with |Tv| below 1 and was solved again"
   destroy $curplot
   ac dec 40 0.1 1g
   let tv = -v(loop_break) / v($loop_gate)
