@@ -66,15 +66,15 @@ clean:
 	rm -rf build
 
 # block testbenches at the crossings of the corners, kept out of CI
-CROSSING_BENCHES := bias_tb ctrl_amp_tb cell_switch_tb level_up_tb tia_tb trim_dac_tb comparator_tb comparator_offset conveyor_tb
+CROSSING_BENCHES := bias_tb ctrl_amp_tb cell_switch_tb level_up_tb tia_tb trim_dac_tb comparator_tb comparator_offset conveyor_tb overload_tb
 CROSSINGS_OUT := build/crossings
 # one nominal run each, so --samples 0 leaves out the mismatch samples of comparator_offset
 CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 2 --out $(CROSSINGS_OUT)/$(1)
 
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	$(call CROSSING_SIM,ss_hot) --corner ss_cold --at temp=70
-	$(call CROSSING_SIM,ff_cold) --corner ff_hot --at temp=0
+	$(call CROSSING_SIM,ff_cold) --corner ff_cold
 	$(call CROSSING_SIM,ss_cold_3v6) --corner ss_cold --at vdd=3.6
 	$(call CROSSING_SIM,ff_hot_3v6) --corner ff_hot --at vdd=3.6
 	$(call CROSSING_SIM,ss_rc_low) --corner ss_rc_low

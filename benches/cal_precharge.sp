@@ -1,51 +1,33 @@
 start-up calibration with the double layer charged to the ends of the window
 
-.include ../spice/lemwell.spice
+.include include/host_fixture.sp
 
 * three reset releases: uncharged at E = 0 with the WE low, then +2.2 V with the WE high, then -1.2 V with the WE low
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Iibias 0 ibias 10u
-Ribias ibias 0 10meg
-Cibias ibias 0 1p
 Vweh weh_source 0 {vwe_hi}
-Rweh weh_source vweh 1k
 Vwel wel_source 0 {vwe_lo}
-Rwel wel_source vwel 1k
 Vvref ref_source 0 1.5
-Rvref ref_source vref 1k
 Vcmd cmd_source 0 pwl(0 1.4 47u 1.4 47.01u 0.5 97u 0.5 97.01u 2.6)
-Rcmd cmd_source vcmd 1k
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
-Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 5u 0 5.01u {vddd} 46u {vddd} 46.01u 0 55u 0 55.01u {vddd} 96u {vddd} 96.01u 0 105u 0 105.01u {vddd})
-Rrst rst_source rst_n 1k
 Vsel sel_source 0 pwl(0 0 47u 0 47.01u {vddd} 97u {vddd} 97.01u 0)
-Rsel sel_source we_sel 1k
-Cdone cal_done 0 5f
-Coverload overload 0 5f
 
-* electrode pins and a cell without faradaic current
-Cwe we 0 20p
-Cre re 0 20p
-Cce ce 0 20p
+* a cell without faradaic current
 Rsol ce re 1k
 Ru re dl 1k
-Cdl we dl 2.6u
-Rct we dl 1meg
+Cdl we_cell dl 2.6u
+Rct we_cell dl 1meg
 
 * bench charger: while the cell is open, the WE and the double layer are forced to each case's charge, then let go
 .model charger sw vt=0.9 vh=0.1 ron=1 roff=1e13
 Vcharge_on charge_on 0 pwl(0 0 47u 0 47.01u 1.8 53u 1.8 53.01u 0 97u 0 97.01u 1.8 103u 1.8 103.01u 0)
 Vwe_level we_level 0 pwl(0 1.4 47u 1.4 47.01u 2.7 97u 2.7 97.01u 1.4)
 Vdl_level dl_level 0 pwl(0 1.4 47u 1.4 47.01u 0.5 97u 0.5 97.01u 2.6)
-Swe we we_level charge_on 0 charger
+Swe we_cell we_level charge_on 0 charger
 Sdl dl dl_level charge_on 0 charger
 
-Cout out 0 10p
-Rout out 0 1meg
-
-Xdut vdda vddd 0 we re ce vcmd vweh vwel vref ibias out clk rst_n we_sel cal_done overload lemwell
 
 .ic v(we)=1.4 v(dl)=1.4 v(re)=1.4 v(ce)=1.4
 

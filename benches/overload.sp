@@ -1,41 +1,22 @@
 overload flag through the window and past compliance, whole circuit with its logic
 
-.include ../spice/lemwell.spice
+.include include/host_fixture.sp
 
-* The host and loads are those of include/top_fixture.sp, whose cell has no switches.
-
-* supplies, bias and levels through their source impedance
+* supplies, bias and levels
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Iibias 0 ibias 10u
-Ribias ibias 0 10meg
-Cibias ibias 0 1p
 Vweh weh_source 0 {vwe_hi}
-Rweh weh_source vweh 1k
 Vwel wel_source 0 {vwe_lo}
-Rwel wel_source vwel 1k
 Vvref ref_source 0 1.5
-Rvref ref_source vref 1k
 
 * host: the reset is released at once, because the trim accuracy does not matter here
 Vclk clk_source 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
-Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 0.2u 0 0.21u {vddd})
-Rrst rst_source rst_n 1k
-Cdone cal_done 0 5f
-Coverload overload 0 5f
 
 * E = +2.2 and +0.5 V high, then +0.5 and -1.2 V low; the command moves by VWEL - VWEH only after CAL_DONE has fallen
 Vsel sel_source 0 pwl(0 {vddd} 88.7u {vddd} 88.71u 0)
-Rsel sel_source we_sel 1k
 Vcmd cmd_source 0 pwl(0 0.5 71u 0.5 71.01u 2.2 92u 2.2 92.01u 0.9 106.5u 0.9 106.51u 2.6)
-Rcmd cmd_source vcmd 1k
-
-* electrode pins
-Cwe we 0 20p
-Cre re 0 20p
-Cce ce 0 20p
-Vwe_meter we we_cell 0
 
 * Bench cell: 1k of solution, and the faradaic source alone between the WE and RE. The double layer and the
 * charge-transfer resistance are left out, because their charge would not move within the run, and a source alone
@@ -60,11 +41,6 @@ Vset set 0 pwl(0 0 36u 0 36.01u 10u 38.5u 10u 38.51u 0 41u 0 41.01u -10u 43.5u -
 Vsol_short sol_short 0 pwl(0 1.8 61.5u 1.8 61.51u 0 70.5u 0 70.51u 1.8 153.5u 1.8 153.51u 0)
 Vleak_on leak_on 0 pwl(0 0 135.5u 0 135.51u 1.8 144.5u 1.8 144.51u 0)
 
-* readout load
-Cout out 0 10p
-Rout out 0 1meg
-
-Xdut vdda vddd 0 we re ce vcmd vweh vwel vref ibias out clk rst_n we_sel cal_done overload lemwell
 
 .ic v(we)=2.7 v(we_cell)=2.7 v(re)=0.5 v(ce)=0.5 v(sol)=0.5
 

@@ -15,7 +15,7 @@ Vvref ref_source 0 pwl(0 0 1u 1.5)
 Vddd vddd 0 pwl(0 0 3u 0 4u {vddd})
 
 * reset is held until the trim DAC's reference has settled, which takes about 30 us from VDDA
-Vrst rst_source 0 pwl(0 0 80u 0 80.01u {vddd})
+Vrst rst_source 0 pwl(0 0 81u 0 81.01u {vddd})
 
 * E = +0.8 V in the high state. The host moves the command by VWEL - VWEH 3.5 us after WE_SEL,
 * once CAL_DONE has fallen on the edge that opens the cell.

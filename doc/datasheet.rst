@@ -93,7 +93,7 @@ Pins
 Operation
 ---------
 
-The cell is open while RST_N is low: the CE switch and the WE force switch are off, the control amplifier follows VCMD, and the conveyor senses X on its own side of the WE switch. RST_N must stay low until VDDA, VDDD and IBIAS are up and for 80 us after VDDA, because the trim DAC's reference takes about 30 us to settle from power-up. The system testbench releases RST_N 79 us after VDDA reaches its level.
+The cell is open while RST_N is low: the CE switch and the WE force switch are off, the control amplifier follows VCMD, and the conveyor senses X on its own side of the WE switch. RST_N must stay low until VDDA, VDDD and IBIAS are up and for 80 us after VDDA, because the trim DAC's reference takes about 30 us to settle from power-up (the first ``system`` run at tt, see *Design failures*). The system testbench releases RST_N 80 us after VDDA reaches its level.
 
 On release, the logic calibrates the WE state that WE_SEL does not select, then the selected one. For each bit it sets the trial code on one clock edge, registers the comparator output on the next and decides on the edge after, so a bit takes two cycles and the TIA and comparator have one cycle to settle. The comparator output is asynchronous and passes through that one register before any decision. During the search the trim DAC carries an extra half step (the logic's ``half`` output), so the stored code rounds to the nearest step. The logic then closes the WE force switch, the CE switch and the RE sense in that order and asserts CAL_DONE 36 clock cycles after the release. In operation the stored code follows WE_SEL. A change of WE_SEL opens the cell and drops CAL_DONE on the first edge that sees it past the synchroniser, switches the Y level and the code, waits four cycles and closes the cell again, with CAL_DONE. The held bias must lie between 0 V and +1.1 V at a WE_SEL change or a reset. The host moves VCMD by VWEL - VWEH only after CAL_DONE has fallen, because the cell stays closed in the old state for about two clock cycles while WE_SEL passes the synchroniser.
 
@@ -375,7 +375,7 @@ Readout error
 
 .. image:: readout_error.png
 
-The plot gives the readout error after calibration against the WE current, with the gain taken from the readings at -5 and +5 uA: the model over the full scale in 0.5 uA steps and the transistors at five points, from one run of the model bench at tt (``scripts/plot_model.py``). The error is almost all the offset left at zero current. The model's linearity record gives 0.004 % FS of non-linearity over the full scale.
+The plot gives the readout error after calibration against the WE current, with the gain taken from the readings at -5 and +5 uA: the model over the full scale in 0.5 uA steps and the transistors at five points, from one run of the model bench at tt (``scripts/plot_model.py``). The error is almost all the offset left at zero current. The model's linearity record gives 0.004 % FS of non-linearity over the full scale (``make records`` of 2026-12-23 on the design before this release, *Lemwell readout model*, Long records).
 
 Noise
 -----
@@ -430,7 +430,7 @@ OUT swings VREF - Rt x I(WE) into 10 pF and 1 MOhm. In the ``tz`` testbench of t
 Cell range
 ----------
 
-With the specification's double layer and Ru of 100 Ohm, the control loop holds the bias with 80 degrees of margin or more for a CE-to-RE resistance up to 10 kOhm, at every bias and at +/-10 uA. At 100 kOhm it holds only with RE near mid-supply, and at 1 MOhm and above no case holds, because CE would leave the rails and the margin falls to 5 to 20 degrees. With 1 kOhm from CE to RE, every Ru from 1 kOhm to 10 MOhm holds with 56 degrees or more. The full record, failures included, is in *Cell range* (``make cell-range`` of 2026-12-23 at tt, ss_cold and ff_hot).
+With the specification's double layer and Ru of 100 Ohm, the control loop holds the bias with 79.8 degrees of margin or more (ss_cold) for a CE-to-RE resistance up to 10 kOhm, at every bias and at +/-10 uA. At 100 kOhm it holds only with RE near mid-supply, and at 1 MOhm and above no case holds, because CE would leave the rails and the margin falls to 5 to 20 degrees. With 1 kOhm from CE to RE, every Ru from 1 kOhm to 10 MOhm holds with 53.1 degrees or more (ff_hot). The full record, failures included, is in *Cell range* (``make cell-range`` of 2026-12-23 at tt, ss_cold and ff_hot). That record was made before this release's conveyor compensation and before the loops were measured by double injection, and it has not been run again.
 
 Loop stability
 --------------
