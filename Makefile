@@ -16,6 +16,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< >/dev/null
 	@test -s $@
 
+# a symbol sets the port order of its cell's netlist
+build/xschem/comparator.spice: xschem/comparator.sym
+build/xschem/overload.spice: xschem/overload.sym
+
 # the TIA as a plain subcircuit, for the conveyor's own configuration, where it is only a load
 build/bench/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)

@@ -13,7 +13,7 @@ Xswitch VDDA VSS ca_out CE ca_sense RE ce_on_a ce_on_b re_on_a re_on_b cell_swit
 Xconveyor VDDA VSS vbn vbp VWEH VWEL we_hi_a we_hi_b we_on_a we_on_b WE tz_sense x_drive x_gate conveyor
 Xtia VDDA VSS vbn vbp VREF tz_sense OUT tz_gate tia
 Xtrim VDDA VDDD VSS vbn vbp tz_sense t0 t1 t2 t3 t4 t5 half trim_dac
-Xcomp VDDA VDDD VSS vbn vbp OUT VREF we_on_b comp comparator
+Xcomp VDDA VDDD VSS vbn vbp OUT VREF comp we_on_b comparator
 
 * overload detectors
 Xoverload VDDA VDDD VSS vbn vbp CE x_drive OUT ce_rail x_limit out_rail overload

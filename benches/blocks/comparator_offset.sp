@@ -16,7 +16,7 @@ Vout out 0 1.5
 Vref ref 0 1.5
 Rref ref inn 1k
 
-Xdut vdda vddd 0 vbn vbp out inn vdda comp comparator
+Xdut vdda vddd 0 vbn vbp out inn comp vdda comparator
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ Rref ref inn 1k
 
 Cout out 0 10f
 
-Xdut vdda vddd 0 vbn vbp inp inn vdda out comparator
+Xdut vdda vddd 0 vbn vbp inp inn out vdda comparator
 
 .control
 set num_threads=1
