@@ -82,3 +82,7 @@ The first overload testbench used the 2.6 uF double layer charged to each case's
 Bias sweeps at +10 uA
 ---------------------
 On mismatch samples at ss_cold the operating point of the bias testbenches at +10 uA failed gmin and source stepping and fell back to ngspice's transient start (36 to 62 CPU seconds), and one sample converged to a false point with WE at 0.23 V. The bias testbenches now solve the operating point at zero current and raise the current inside a slow transient ramp on the cell's DC equivalent. The same kind of false first operating point met the control loop's testbench once at ss_cold (case 11, low state, VCMD = 2.6 V, +10 uA), where the voltage-injection run found the loop dead at 0.1 Hz and the current-injection run of the same case did not. The shared injection step now solves such a dead start once more, and a loop that is still dead fails.
+
+Port order of the comparator
+----------------------------
+The comparator gained its ``en`` pin and a symbol. The working tree's netlist of it was made before the symbol's pins were reordered, and the make rule depended on the schematic alone, so it kept the order ``inn en out`` while a clean build gave ``inn out en``. Every instance followed the stale order, so in the clean clone of a CI run the comparator's output drove the enable net and the calibration's operating point failed with a singular matrix at ``comp``. The instances now follow the clean order, and each netlist depends on its symbol too.

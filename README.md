@@ -23,31 +23,28 @@ The pins, the operation and the start-up timing are in the [datasheet](doc/datas
 
 ## Results
 
-The conveyor is drawn (`layout/conveyor.tcl`, 453 × 144 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The figures come from the CI run of 2026-12-23 at commit 97553f3 (`.ci/run` on a clean clone with an empty HOME, which ran `signoff run` on `signoff/conveyor.toml` and `signoff/lemwell.toml`). Both configurations ended SIGNOFF PASS, with every row met and the four planted faults caught, and the pending list is empty. Rows with mismatch show the worst of ten fixed-seed samples at each corner (tt 27 °C, ss 0 °C, ff 70 °C, all at VDDA = 3.0 V). That CI run took 24 minutes on 8 cores, of which the main configuration's rows took 22 minutes (158 CPU minutes of ngspice decks, plus the model bench, the logic benches and a 95 s flow). The [datasheet](doc/datasheet.rst) holds the same figures in its electrical characteristics, written by `scripts/datasheet_table.py` from that run.
+The conveyor is drawn (`layout/conveyor.tcl`, 527 × 168 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The corners are tt (27 °C), ss_cold (ss, 0 °C), ff_cold (ff, 0 °C) and ff_hot (ff, 70 °C), all at VDDA = 3.0 V.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| function_tt, readout error, both WE states | ≤ 2 % FS | 0.04 | | | transistors |
-| function, readout error, both WE states | ≤ 2 % FS | 0.04 | 0.04 | 0.12 | transistors |
-| bias_hi, highest bias held within 10 mV at ±10 µA | ≥ 2.2 V | 2.68 | 2.68 | 2.68 | transistors |
-| bias_hi_stretch | ≥ 2.4 V | 2.68 | 2.68 | 2.68 | transistors |
-| bias_lo, lowest bias held within 10 mV at ±10 µA | ≤ −1.2 V | −1.57 | −1.57 | −1.57 | transistors |
-| cal_residual_hi, offset after calibration | ≤ 100 nA | 26 | 26 | 26 | transistors |
-| cal_residual_lo | ≤ 100 nA | 26 | 20 | 24 | transistors |
-| cal_cycles, reset release to CAL_DONE | ≤ 40 | 36 | 36 | 36 | transistors and RTL |
-| tz_match, transimpedance of the two states | ≤ 2 % | 0.013 | 0.014 | 0.016 | transistors |
-| pm_control | ≥ 45° | 91 | 91 | 91 | transistors |
-| pm_conveyor | ≥ 45° | 69 | 70 | 60 | transistors |
-| pm_tia | ≥ 45° | 59 | 65 | 53 | transistors |
-| iq at 3.3 V | ≤ 800 µA | 267 | | | transistors |
-| model, model against transistors at −10, 0, +10 µA | ≤ 1 % FS | 0.009 | 0.009 | 0.009 | model and transistors |
-| logic_bench, logic_reset | 0 | 0, 0 | | | RTL in Icarus |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | 0, 798 ns, 0.107 ns | | | OpenROAD flow, sky130hd |
-| x_follow, conveyor alone into the TIA, X within its level at ±10 µA | ≤ 10 mV | 1.87 | 1.85 | 1.88 | transistors |
+The figures below come from `signoff sim` runs of single testbenches on 2026-12-23 on the design of this release, with the conveyor extracted, at the corners named. The whole `.ci/run` was not run on the final commit in this session: a run of it on a clean clone at commit 85d879e was stopped after 50 minutes, because a clean build netlisted the comparator with another port order than the working tree's stale netlist, so its calibration runs failed their operating point (see *Design failures*, Port order of the comparator). The sign-off's total wall time and CPU minutes on the final commit are therefore not known yet. The single runs cost, per corner and in CPU seconds on a loaded machine: system 1,470 to 1,500, cal_precharge 820, stab_conveyor 300 to 360, stab_control 190 to 220, stab_tia 90 to 130, kick 80 to 110, overload 150 to 220, bias_hi and bias_lo 12 to 24 at light load and about 100 under load, and cal about 220 to 300.
 
-The transistor rows simulate the drawn conveyor from its extracted netlist. The bias sweeps step the command until the bias first misses, so 2.68 V and −1.57 V are the real reach. The transimpedance is about 102 kΩ at tt, 113 kΩ at ss_cold and 90 kΩ at ff_hot. The project adds its own rows from the design reviews (`doc/design_review.rst`): trim codes with the double layer charged to +2.2 V and −1.2 V at reset within 1 LSB of the uncharged run (0 LSB at every corner), RE and CE inside the rails during those runs (0.47 V of margin or more), X within 10 mV of its level when the search decides and when the cell closes (2.1 mV), two successive readings within 0.2 % FS (0.004 % FS), the readout at ±10 µA within 0.5 % FS of the line through ±5 µA (0.08 % FS), the comparator's offset sigma over 30 samples within 2 mV (0.88 mV), the model's worst offset after its search with the offset moved across ±0.45 µA within 100 nA (16.5 nA), and the feedback resistor's noise within 10 % of 4kT/R (1.00).
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| x_follow, conveyor alone into the TIA | ≤ 10 mV | 1.46 mV worst of 10 samples | `signoff run signoff/conveyor.toml`, all corners, SIGNOFF PASS |
+| pm_conveyor, gm_conveyor | ≥ 45°, ≥ 10 dB | 53.4° (ff_hot), 11.7 dB (ss_cold) | stab_conveyor, four corners |
+| pm_control, gm_control | ≥ 45°, ≥ 10 dB | 69.5° and 21.8 dB at ss_cold, 90.2° and 21.9 dB at ff_cold | stab_control |
+| pm_tia, gm_tia | ≥ 45°, ≥ 10 dB | 50.8° (ff_cold), 28.8 dB (ff_hot) | stab_tia, four corners |
+| kick_ringing | ≤ 0.1 mV | 8.8e-6 mV (ss_cold), 13.06 mV before the repair at ff_cold | kick, four corners |
+| overload_false, overload_missed, overload_detectors | 0 | 0, 0, 0 | overload, four corners |
+| bias_hi, bias_lo | ≥ 2.2 V, ≤ −1.2 V | 2.687 V, −1.579 V at tt | bias_hi, bias_lo |
+| function_tt, system_drift, system_cmd_order | ≤ 2 % FS, ≤ 0.2 % FS, 0 | 0.17 % FS, 0.002 % FS, 0 | system at tt |
+| function at 3.6 V, ff, 70 °C | ≤ 2 % FS | 0.21 % FS | system, outside CI (*Corner crossings*) |
+| iq at 3.3 V | ≤ 800 µA | 259 µA | iq at tt |
+| model, model_out | ≤ 1 % FS | 0.009, 0.009 % FS | model at tt |
+| cal_settle | ≤ 0.65 mV | 0.41 mV over 10 samples at ss_cold | cal |
+| logic_bench, logic_reset | 0 | 0, 0 | logic |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | 0, 797.7 ns, 0.100 ns | flow, 237 cells |
 
-The readout model and its long records (calibration over 1,000 mismatch draws, linearity and drift over temperature) are described in `doc/model.rst`, and the cell range that the control loop drives in `doc/cell_range.rst`. Each block testbench was also run once, outside CI, at the crossings that the specification's ranges allow (`make crossings`, recorded in `doc/crossings.rst`), and every block met its criterion there. What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints, and that list is now empty. Design failures met so far are in `doc/failures.rst`.
+The bias reach is where RE comes within 22.8 mV of VSS (high state) and 31.3 mV of VDDA (low state), a DC figure outside the pins' 0.3 to 2.7 V, so the guaranteed window is the specification's −1.2 V to +2.2 V. The readout model and its long records are described in `doc/model.rst`, and the cell range that the control loop drives in `doc/cell_range.rst`, whose record predates this release's conveyor compensation. The block testbenches were run again at the crossings of the corners on this design (`make crossings`, `doc/crossings.rst`), and every block met its criterion there. What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints: the ±1 µA range, the waveform DAC and sequencer, the drawn TIA and their faults, and the open items. Design failures met so far are in `doc/failures.rst`.
 
 ## Tools
 
@@ -62,7 +59,7 @@ make main    # whole-circuit transient at tt: prints its readings, writes build/
 make test    # builds the netlists, the logic and the layout, passes the project's tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test`, prints the pending list and runs `signoff run` on both configurations in `signoff/`. The main configuration holds the specification benches, the model's command bench (`model/bench.py`), the logic's self-checking bench and reset test in Icarus (`sim/logic_bench.sh`) and the OpenROAD flow of the calibration logic on sky130hd (`flow/run.sh`).
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs its packages, runs `make test`, prints the pending list and runs `signoff run` on every configuration in `signoff/` (the conveyor, the TIA, the waveform DAC and the whole circuit). The main configuration holds the specification benches, the model's command bench (`model/bench.py`), the logic's self-checking bench and reset test in Icarus (`sim/logic_bench.sh`) and the OpenROAD flow of the calibration logic on sky130hd (`flow/run.sh`).
 
 | Target | What it does |
 |---|---|
