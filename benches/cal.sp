@@ -28,7 +28,7 @@ set wr_vecnames
 set wr_singlescale
 save clk rst_n cal_done xdut.we_hi xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 out vref
 + vwe_meter#branch @iinj[current] xdut.xcore.xconveyor.x re ce vweh vwel
-tran 10n 108u
+tran 50n 108u
 let rst = v(rst_n)
 let done = v(cal_done)
 let hi = v(xdut.we_hi)

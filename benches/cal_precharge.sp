@@ -36,7 +36,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save clk rst_n cal_done xdut.we_hi xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 re ce vdda
-tran 10n 146u
+tran 50n 146u
 let rst = v(rst_n)
 let done = v(cal_done)
 let hi = v(xdut.we_hi)

@@ -18,7 +18,7 @@ Vsel sel_source 0 {vddd}
 .control
 set num_threads=1
 save vdda#branch vddd#branch cal_done
-tran 10n 60u
+tran 50n 60u
 meas tran done_at when v(cal_done)=0.9 rise=1
 meas tran ia avg i(vdda) from=50u to=58u
 meas tran id avg i(vddd) from=50u to=58u

@@ -38,7 +38,7 @@ set wr_vecnames
 set wr_singlescale
 save out vref vwe_meter#branch @iinj[current] we_sel weh_source wel_source cmd_source
 + clk rst_n cal_done re ce we xdut.we_hi xdut.half xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
-tran 100n 4.58m
+tran 100n 4.58m 0 10u
 
 * CAL_DONE at the moment the command crosses its midpoint, 1 if it was still high
 meas tran cmd_move when v(cmd_source)=1.25 fall=1

@@ -86,3 +86,7 @@ On mismatch samples at ss_cold the operating point of the bias testbenches at +1
 Port order of the comparator
 ----------------------------
 The comparator gained its ``en`` pin and a symbol. The working tree's netlist of it was made before the symbol's pins were reordered, and the make rule depended on the schematic alone, so it kept the order ``inn en out`` while a clean build gave ``inn out en``. Every instance followed the stale order, so in the clean clone of a CI run the comparator's output drove the enable net and the calibration's operating point failed with a singular matrix at ``comp``. The instances now follow the clean order, and each netlist depends on its symbol too.
+
+False point at the end of the transimpedance sweep
+--------------------------------------------------
+The ``.ci/run`` of commit b2a5df1 (2026-12-23) failed the row ``tz_ends`` with 77.7 % FS at ss_cold, mismatch sample 6. The ``tz`` testbench then swept the cell's held current in DC steps of 5 uA. In the low state the step from +5 to +10 uA failed dynamic gmin stepping, true gmin stepping and source stepping, and ngspice's transient fallback stopped with the 2.6 uF double layer only partly charged, WE at 1.26 V, 19.5 uA in the WE and OUT at 0.04 V. A direct operating point at +10 uA gives OUT = 0.375 V, and a 300 us transient from the false point moved WE by 8 mV, so the point was the fallback's and not a second state of the circuit. Steps of 1 uA avoided it but cost 500 to 600 CPU seconds a run, because every point under ``ngbehavior=hsa`` starts cold (see *DC sweeps of the whole core*). The testbench now draws the known current from the WE pin in a slow transient, 40 us a level, and reads OUT at the end of each level; it prints OUT's largest move over the last 10 us of any level (``settle_mv``). ``signoff sim`` of ``tz`` at ss_cold with 10 mismatch samples on 2026-12-23 gives 0.10 % FS at worst, 0.005 to 0.016 mV of settling, and 24 to 41 CPU seconds a run where the DC sweep took 100 to 155.
