@@ -27,69 +27,63 @@ Istep we_cell 0 pwl(0 0 20u 0 21u -10u 60u -10u 61u -5u 100u -5u 101u 0 140u 0
 .control
 set num_threads=1
 save out vwe_meter#branch
-let out_hi = vector(5)
-let iwe_hi = vector(5)
-let out_lo = vector(5)
-let iwe_lo = vector(5)
-let drift = vector(10)
-* the end of each level, 1 us before the next ramp
+* the end of each level, 1 us before the next ramp, and 10 us earlier
 let tlevel = vector(5) * 40u + 59u
+let out_all = vector(10)
+let iwe_all = vector(10)
+let drift = vector(10)
+let rt_all = vector(2)
+let end_all = vector(2)
 
-* high state at E = +0.5 V
-tran 1u 220u
-let k = 0
-while k < 5
-  let tread = tlevel[k]
-  let tearly = tlevel[k] - 10u
-  meas tran o_end find v(out) at=$&tread
-  meas tran w_end find i(vwe_meter) at=$&tread
-  meas tran o_early find v(out) at=$&tearly
-  let out_hi[k] = o_end
-  let iwe_hi[k] = w_end
-  let drift[k] = abs(o_end - o_early)
-  let k = k + 1
+* high state at E = +0.5 V, then the low state at the same bias
+foreach side 0 1
+  if $side = 1
+    alter vhi dc = 0
+    alter vcmd dc = 0.9
+  end
+  tran 1u 220u
+  let k = 0
+  while k < 5
+    let tread = tlevel[k]
+    let tearly = tlevel[k] - 10u
+    meas tran o_end find v(out) at=$&tread
+    meas tran w_end find i(vwe_meter) at=$&tread
+    meas tran o_early find v(out) at=$&tearly
+    let out_all[k + 5 * $side] = o_end
+    let iwe_all[k + 5 * $side] = w_end
+    let drift[k + 5 * $side] = abs(o_end - o_early)
+    let k = k + 1
+  end
+
+  * R_T from -5 and +5 uA, and the ends at -10 and +10 uA against the line
+  * through the 0 uA point with that slope, in % of 10 uA full scale
+  let first = 5 * $side
+  let outs = vector(5)
+  let iwes = vector(5)
+  let k = 0
+  while k < 5
+    let outs[k] = out_all[first + k]
+    let iwes[k] = iwe_all[first + k]
+    let k = k + 1
+  end
+  let rt = -(outs[3] - outs[1]) / (iwes[3] - iwes[1])
+  let line = outs[2] - rt * (iwes - iwes[2])
+  let ends = abs(outs - line) / rt / 10u * 100
+  let rt_all[$side] = rt
+  let end_all[$side] = ends[0]
+  if ends[4] > ends[0]
+    let end_all[$side] = ends[4]
+  end
 end
 
-* low state at the same bias
-alter vhi dc = 0
-alter vcmd dc = 0.9
-tran 1u 220u
-let k = 0
-while k < 5
-  let tread = tlevel[k]
-  let tearly = tlevel[k] - 10u
-  meas tran o_end find v(out) at=$&tread
-  meas tran w_end find i(vwe_meter) at=$&tread
-  meas tran o_early find v(out) at=$&tearly
-  let out_lo[k] = o_end
-  let iwe_lo[k] = w_end
-  let drift[k + 5] = abs(o_end - o_early)
-  let k = k + 1
-end
-
-* each state: R_T from -5 and +5 uA, and the ends at -10 and +10 uA against
-* the line through the 0 uA point with that slope, in % of 10 uA full scale
-let rt_hi = -(out_hi[3] - out_hi[1]) / (iwe_hi[3] - iwe_hi[1])
-let line = out_hi[2] - rt_hi * (iwe_hi - iwe_hi[2])
-let ends = abs(out_hi - line) / rt_hi / 10u * 100
-let end_hi_pct_fs = ends[0]
-if ends[4] > ends[0]
-  let end_hi_pct_fs = ends[4]
-end
-let rt_lo = -(out_lo[3] - out_lo[1]) / (iwe_lo[3] - iwe_lo[1])
-let line = out_lo[2] - rt_lo * (iwe_lo - iwe_lo[2])
-let ends = abs(out_lo - line) / rt_lo / 10u * 100
-let end_lo_pct_fs = ends[0]
-if ends[4] > ends[0]
-  let end_lo_pct_fs = ends[4]
-end
-
-let rt_hi_kohm = rt_hi / 1e3
-let out_hi_top_v = out_hi[0]
-let out_hi_bottom_v = out_hi[4]
-let rt_lo_kohm = rt_lo / 1e3
-let out_lo_top_v = out_lo[0]
-let out_lo_bottom_v = out_lo[4]
+let rt_hi_kohm = rt_all[0] / 1e3
+let end_hi_pct_fs = end_all[0]
+let out_hi_top_v = out_all[0]
+let out_hi_bottom_v = out_all[4]
+let rt_lo_kohm = rt_all[1] / 1e3
+let end_lo_pct_fs = end_all[1]
+let out_lo_top_v = out_all[5]
+let out_lo_bottom_v = out_all[9]
 echo "rt_hi_kohm = $&rt_hi_kohm"
 echo "end_hi_pct_fs = $&end_hi_pct_fs"
 echo "out_hi_top_v = $&out_hi_top_v"
@@ -99,12 +93,9 @@ echo "end_lo_pct_fs = $&end_lo_pct_fs"
 echo "out_lo_top_v = $&out_lo_top_v"
 echo "out_lo_bottom_v = $&out_lo_bottom_v"
 
-let end_pct_fs = end_lo_pct_fs
-if end_hi_pct_fs > end_lo_pct_fs
-  let end_pct_fs = end_hi_pct_fs
-end
+let end_pct_fs = maximum(end_all)
 echo "end_pct_fs = $&end_pct_fs"
-let match_pct = abs(rt_hi - rt_lo) / ((rt_hi + rt_lo) / 2) * 100
+let match_pct = abs(rt_all[0] - rt_all[1]) / mean(rt_all) * 100
 echo "match_pct = $&match_pct"
 * OUT's largest move over the last 10 us of any level: the reading is settled
 let settle_mv = maximum(drift) * 1e3

@@ -25,24 +25,29 @@ The pins, the operation and the start-up timing are in the [datasheet](doc/datas
 
 The conveyor is drawn (`layout/conveyor.tcl`, 527 × 168 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The corners are tt (27 °C), ss_cold (ss, 0 °C), ff_cold (ff, 0 °C) and ff_hot (ff, 70 °C), all at VDDA = 3.0 V.
 
-The figures below come from `signoff sim` runs of single testbenches on 2026-12-23 on the design of this release, with the conveyor extracted, at the corners named. The whole `.ci/run` was not run on the final commit in this session: a run of it on a clean clone at commit 85d879e was stopped after 50 minutes, because a clean build netlisted the comparator with another port order than the working tree's stale netlist, so its calibration runs failed their operating point (see *Design failures*, Port order of the comparator). The sign-off's total wall time and CPU minutes on the final commit are therefore not known yet. The single runs cost, per corner and in CPU seconds on a loaded machine: system 1,470 to 1,500, cal_precharge 820, stab_conveyor 300 to 360, stab_control 190 to 220, stab_tia 90 to 130, kick 80 to 110, overload 150 to 220, bias_hi and bias_lo 12 to 24 at light load and about 100 under load, and cal about 220 to 300.
+The figures below come from one `.ci/run` on a clean clone of commit 4ce02d3 with an empty HOME, on 2026-12-23 (the CI run of that date). It ended green: SIGNOFF PASS for the conveyor, OPEN for the whole circuit, the TIA and the waveform DAC, whose only open rows are the pending ones, and every planted fault caught. The run took 47 minutes on 8 cores and 294 CPU minutes (user time of the whole run), while three single-thread simulation jobs of other work shared the machine. Both are above the budget of 35 minutes on 8 cores and 200 CPU minutes, and `signoff/pending` lists the item. The largest shares were cal (30 runs, 4,551 CPU seconds), stab_conveyor and stab_control (1,637 and 1,326), overload with its fault (2,112), cal_precharge (1,152) and tz (30 runs, 1,021).
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| x_follow, conveyor alone into the TIA | ≤ 10 mV | 1.46 mV worst of 10 samples | `signoff run signoff/conveyor.toml`, all corners, SIGNOFF PASS |
-| pm_conveyor, gm_conveyor | ≥ 45°, ≥ 10 dB | 53.4° (ff_hot), 11.7 dB (ss_cold) | stab_conveyor, four corners |
-| pm_control, gm_control | ≥ 45°, ≥ 10 dB | 69.5° and 21.8 dB at ss_cold, 90.2° and 21.9 dB at ff_cold | stab_control |
-| pm_tia, gm_tia | ≥ 45°, ≥ 10 dB | 50.8° (ff_cold), 28.8 dB (ff_hot) | stab_tia, four corners |
-| kick_ringing | ≤ 0.1 mV | 8.8e-6 mV (ss_cold), 13.06 mV before the repair at ff_cold | kick, four corners |
-| overload_false, overload_missed, overload_detectors | 0 | 0, 0, 0 | overload, four corners |
-| bias_hi, bias_lo | ≥ 2.2 V, ≤ −1.2 V | 2.687 V, −1.579 V at tt | bias_hi, bias_lo |
-| function_tt, system_drift, system_cmd_order | ≤ 2 % FS, ≤ 0.2 % FS, 0 | 0.17 % FS, 0.002 % FS, 0 | system at tt |
-| function at 3.6 V, ff, 70 °C | ≤ 2 % FS | 0.21 % FS | system, outside CI (*Corner crossings*) |
-| iq at 3.3 V | ≤ 800 µA | 259 µA | iq at tt |
-| model, model_out | ≤ 1 % FS | 0.009, 0.009 % FS | model at tt |
-| cal_settle | ≤ 0.65 mV | 0.41 mV over 10 samples at ss_cold | cal |
-| logic_bench, logic_reset | 0 | 0, 0 | logic |
-| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | 0, 797.7 ns, 0.100 ns | flow, 237 cells |
+| x_follow, conveyor alone into the TIA | ≤ 10 mV | 1.82 mV | ff_hot, sample 4, `signoff/conveyor.toml`, SIGNOFF PASS |
+| pm_conveyor, gm_conveyor | ≥ 45°, ≥ 10 dB | 53.4°, 11.7 dB | ff_hot, ss_cold |
+| pm_control, gm_control | ≥ 45°, ≥ 10 dB | 69.5°, 20.6 dB | ss_cold, ff_hot |
+| pm_tia, gm_tia | ≥ 45°, ≥ 10 dB | 50.8°, 28.8 dB | ff_cold, ff_hot |
+| kick_ringing | ≤ 0.1 mV | 8.8e-6 mV (13.06 mV before the repair at ff_cold) | ss_cold |
+| overload_false, overload_missed, overload_detectors | 0 | 0, 0, 0 | four corners |
+| bias_hi, bias_lo | ≥ 2.2 V, ≤ −1.2 V | 2.683 V, −1.575 V | ff_hot, 10 samples |
+| cal_residual_hi, cal_residual_lo, cal_cycles | ≤ 100 nA, ≤ 40 | 21.4 nA, 20.3 nA, 36 | ss_cold and tt, 10 samples |
+| cal_settle, cal_x_settled | ≤ 0.65 mV, ≤ 10 mV | 0.44 mV, 1.72 mV | ff_hot, 10 samples |
+| cal_precharge_codes, cal_precharge_rails | ≤ 1 LSB, ≥ 0 V | 0, 0.468 V | four corners |
+| tz_ends, tz_match | ≤ 0.5 % FS, ≤ 2 % | 0.10 % FS, 0.017 % | ss_cold and ff_hot, 10 samples |
+| function_tt, function | ≤ 2 % FS | 0.17 % FS, 0.18 % FS | tt, ff_hot |
+| system_drift, system_cmd_order | ≤ 0.2 % FS, 0 | 0.003 % FS, 0 | ff_hot, four corners |
+| function at 3.6 V, ff, 70 °C | ≤ 2 % FS | 0.21 % FS | outside CI (*Corner crossings*) |
+| iq at 3.3 V | ≤ 800 µA | 259 µA | tt |
+| model, model_out, model_trim_range | ≤ 1 % FS, ≤ 100 nA | 0.010 % FS, 0.010 % FS, 16.5 nA | ff_cold, ss_cold |
+| comparator_offset_sigma | ≤ 2 mV | 0.76 mV | ff_hot, 30 samples |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus |
+| flow_violations, flow_setup, flow_hold | 0, ≥ 0 ns | 0, 797.7 ns, 0.100 ns | flow |
 
 The bias reach is where RE comes within 22.8 mV of VSS (high state) and 31.3 mV of VDDA (low state), a DC figure outside the pins' 0.3 to 2.7 V, so the guaranteed window is the specification's −1.2 V to +2.2 V. The readout model and its long records are described in `doc/model.rst`, and the cell range that the control loop drives in `doc/cell_range.rst`, whose record predates this release's conveyor compensation. The block testbenches were run again at the crossings of the corners on this design (`make crossings`, `doc/crossings.rst`), and every block met its criterion there. What is not met or not built is listed, with its reason, in `signoff/pending`, which CI prints: the ±1 µA range, the waveform DAC and sequencer, the drawn TIA and their faults, and the open items. Design failures met so far are in `doc/failures.rst`.
 
