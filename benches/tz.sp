@@ -29,11 +29,13 @@ set num_threads=1
 save out vwe_meter#branch
 * the end of each level, 1 us before the next ramp, and 10 us earlier
 let tlevel = vector(5) * 40u + 59u
-let out_all = vector(10)
-let iwe_all = vector(10)
+let outs = vector(5)
+let iwes = vector(5)
 let drift = vector(10)
 let rt_all = vector(2)
 let end_all = vector(2)
+let top_all = vector(2)
+let bottom_all = vector(2)
 
 * high state at E = +0.5 V, then the low state at the same bias
 foreach side 0 1
@@ -49,23 +51,14 @@ foreach side 0 1
     meas tran o_end find v(out) at=$&tread
     meas tran w_end find i(vwe_meter) at=$&tread
     meas tran o_early find v(out) at=$&tearly
-    let out_all[k + 5 * $side] = o_end
-    let iwe_all[k + 5 * $side] = w_end
+    let outs[k] = o_end
+    let iwes[k] = w_end
     let drift[k + 5 * $side] = abs(o_end - o_early)
     let k = k + 1
   end
 
   * R_T from -5 and +5 uA, and the ends at -10 and +10 uA against the line
   * through the 0 uA point with that slope, in % of 10 uA full scale
-  let first = 5 * $side
-  let outs = vector(5)
-  let iwes = vector(5)
-  let k = 0
-  while k < 5
-    let outs[k] = out_all[first + k]
-    let iwes[k] = iwe_all[first + k]
-    let k = k + 1
-  end
   let rt = -(outs[3] - outs[1]) / (iwes[3] - iwes[1])
   let line = outs[2] - rt * (iwes - iwes[2])
   let ends = abs(outs - line) / rt / 10u * 100
@@ -74,16 +67,18 @@ foreach side 0 1
   if ends[4] > ends[0]
     let end_all[$side] = ends[4]
   end
+  let top_all[$side] = outs[0]
+  let bottom_all[$side] = outs[4]
 end
 
 let rt_hi_kohm = rt_all[0] / 1e3
 let end_hi_pct_fs = end_all[0]
-let out_hi_top_v = out_all[0]
-let out_hi_bottom_v = out_all[4]
+let out_hi_top_v = top_all[0]
+let out_hi_bottom_v = bottom_all[0]
 let rt_lo_kohm = rt_all[1] / 1e3
 let end_lo_pct_fs = end_all[1]
-let out_lo_top_v = out_all[5]
-let out_lo_bottom_v = out_all[9]
+let out_lo_top_v = top_all[1]
+let out_lo_bottom_v = bottom_all[1]
 echo "rt_hi_kohm = $&rt_hi_kohm"
 echo "end_hi_pct_fs = $&end_hi_pct_fs"
 echo "out_hi_top_v = $&out_hi_top_v"
