@@ -615,7 +615,7 @@ Loop stability
 
 .. image:: loop_gain.png
 
-Each loop is broken at its own pins of the analog core and measured by double injection. One AC run drives a series voltage source and gives Tv, a second injects a current into the break node and gives Ti, and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), from 0.1 Hz to 1 GHz. Every crossing of 0 dB is read and the least phase margin is reported, with the gain margin wherever the phase crosses -180 degrees, which must be 10 dB or more. A loop whose phase reaches -180 degrees while |T| is 1 or more fails. The control and conveyor testbenches meet every WE state, Ru and cell current together, with each command of 0.3, 0.5, 1.5 and 2.6 V in at least one case, and the conveyor also runs Ru = 10 MOhm, the WE pin alone and the open cell in both states. Every case crosses 0 dB once. Every whole-circuit testbench loads WE, RE and CE with 20 pF each to VSS, and the loop figures are taken with that load. The conveyor loop's gain margin is smaller with less capacitance on the WE, as with on-chip or small electrodes. The plot gives the loop gain of each loop at tt in its case of least margin (``make plots``, ``scripts/plot_loops.py``).
+Each loop is broken at its own pins of the analog core and measured by double injection. One AC run drives a series voltage source and gives Tv, a second injects a current into the break node and gives Ti, and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2), from 0.1 Hz to 1 GHz. Every crossing of 0 dB is read and the least phase margin is reported, with the gain margin wherever the phase crosses -180 degrees, which must be 10 dB or more. A loop whose phase reaches -180 degrees while |T| is 1 or more fails. The control and conveyor testbenches meet every WE state, Ru and cell current together, with each command of 0.3, 0.5, 1.5 and 2.6 V in at least one case, and the conveyor also runs Ru = 10 MOhm, the WE pin alone and the open cell in both states. Every case crosses 0 dB once. Every testbench of the analog core or the whole circuit loads WE, RE and CE with 20 pF each to VSS, and the loop figures are taken with that load. The conveyor loop's gain margin is smaller with less capacitance from the electrode pins to VSS, as with on-chip electrodes. The plot gives the loop gain of each loop at tt in its case of least margin (``make plots``, ``scripts/plot_loops.py``).
 
 A kick testbench puts 20 fC into the TIA summing node and into the WE in each state at E = +0.5 V and zero current, and OUT must ring by less than 0.1 mV from 18 us after the kick (row kick_ringing).
 

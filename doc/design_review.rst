@@ -204,7 +204,7 @@ The built design, with the conveyor extracted, was reviewed by operating-point, 
      - moderate
      - A row of the project holds the model's OUT against the transistors' OUT at -10, 0 and +10 uA in both states, in % of the 1 V output full scale, with R_T from the TIA's block run. A test shows that a doubled R_T reads 100 % FS there.
      - ``model`` (row ``model_out``)
-   * - The datasheet's conveyor gain margin named no load, but each whole-circuit fixture puts 20 pF on every electrode pin, and less WE capacitance lowers the margin.
+   * - The datasheet's conveyor gain margin named no load, but the core and whole-circuit fixtures put 20 pF on every electrode pin, and less pin capacitance lowers the margin.
      - moderate
      - *Loop stability* and the row's description name the load.
      - none
