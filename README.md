@@ -25,7 +25,7 @@ The pins, the operation and the start-up timing are in the [datasheet](doc/datas
 
 The conveyor is drawn (`layout/conveyor.tcl`, 527 × 168 µm) and passes DRC and LVS, and every transistor row simulates its netlist extracted by Magic (capacitance only). The other blocks are simulated from their schematics with estimated wire loads, so the sign-off report calls these figures "met on the schematic". The corners are tt (27 °C), ss_cold (ss, 0 °C), ff_cold (ff, 0 °C) and ff_hot (ff, 70 °C), all at VDDA = 3.0 V.
 
-The figures below come from one `.ci/run` on a clean clone of commit 4ce02d3 with an empty HOME, on 2026-12-23 (the CI run of that date). It ended green: SIGNOFF PASS for the conveyor, OPEN for the whole circuit, the TIA and the waveform DAC, whose only open rows are the pending ones, and every planted fault caught. The run took 47 minutes on 8 cores and 294 CPU minutes (user time of the whole run), while three single-thread simulation jobs of other work shared the machine. Both are above the budget of 35 minutes on 8 cores and 200 CPU minutes, and `signoff/pending` lists the item. The largest shares were cal (30 runs, 4,551 CPU seconds), stab_conveyor and stab_control (1,637 and 1,326), overload with its fault (2,112), cal_precharge (1,152) and tz (30 runs, 1,021).
+The figures below come from one `.ci/run` on a clean clone of commit 4ce02d3 with an empty HOME, on 2026-12-23 (the CI run of that date). It ended green: SIGNOFF PASS for the conveyor, OPEN for the whole circuit, the TIA and the waveform DAC, whose only open rows are the pending ones, and every planted fault caught. That run shared the machine with three single-thread simulation jobs of other work and took 47 minutes. The CI run of commit 4895289 on 2026-12-24, on a clean clone with an empty HOME and alone on the machine, gave the same value for every row of the table and took 17 minutes on 8 cores. Its ngspice runs printed 91.8 CPU minutes of analysis time (191 runs), and the whole run used 113 CPU minutes of user and system time, which also bounds the comparator offset, model and two fault testbenches whose runs print no analysis time. Both are within the budget of 35 minutes on 8 cores and 150 CPU minutes of analysis time. The largest shares of analysis time were cal (30 runs, 30.9 CPU minutes), stab_conveyor (8.5), stab_control and tz (6.9 each), overload (6.0) with its fault (5.3) and cal_precharge (5.3).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
